@@ -1,0 +1,34 @@
+# SAWXO: 32.768 kHz Pierce crystal oscillator hard macro, IHP SG13G2.
+SIGNOFF ?= signoff
+PYTHON  ?= python3
+CFG     := signoff/sawxo.toml
+
+.PHONY: all build sim pytest signoff test clean
+
+all: build
+
+# The circuits are hand-written netlists and the benches plain decks: nothing
+# is generated from them yet.
+# circuits/sawxo_load_bank.sp is typed out by scripts/gen_load_bank.py; build
+# makes it again in build/gen/, and signoff's rebuilt check compares the two.
+build:
+	@mkdir -p build/gen
+	$(PYTHON) scripts/gen_load_bank.py 0.15 0.4 build/gen/sawxo_load_bank.sp
+
+# The whole circuit at the typical corner: 200 crystal cycles; prints the
+# frequency (f_tran_ppm), XIN amplitude (ain_mv), supply current (idd_ua),
+# output duty cycle (clk_duty_pct) and the rest of the osc bench's figures.
+sim:
+	$(SIGNOFF) sim $(CFG) osc --corner tt --samples 0
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	$(SIGNOFF) run $(CFG)
+
+test:
+	bash .ci/run
+
+clean:
+	rm -rf build

@@ -1,0 +1,99 @@
+"""Post script of the impedance-sweep benches (rneg, loadcode, pushing).
+
+The deck writes, in $SIGNOFF_DIR, one AC sweep of the impedance that the
+sustaining circuit presents between XIN and XOUT per load code (z_cCODE.txt)
+or per load code and VDD (z_cCODE_vMILLIVOLTS.txt). This script finds each
+sweep's zero-reactance frequency with the crystal's motional arm, and prints:
+
+  rneg:     rneg_kohm (least Rneg over the codes that trim a -20..+20 ppm
+            crystal), rneg_code, rneg_code0_kohm, rneg_code255_kohm
+  loadcode: step_max_ppm, step_min_ppm, range_ppm, f_code0_ppm,
+            f_code255_ppm, f_code128_ppm
+  pushing:  shift_ppm (largest spread across VDD at any code), and the spread
+            at each code
+
+It writes the per-code table it used to zx_table.csv beside the sweeps.
+Exits non-zero when a sweep is missing or garbled or a root is not found.
+"""
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import xomeas as xm  # noqa: E402
+
+
+def solve_all(files):
+    out = {}
+    for key, path in sorted(files.items(), key=lambda kv: (kv[0][0], kv[0][1] or 0)):
+        f, z = xm.read_z(path)
+        f0, rneg = xm.zero_reactance(f, z)
+        out[key] = (f0, float(xm.ppm(f0)), rneg)
+    return out
+
+
+def codes_at(res, vdd=None):
+    codes = sorted(c for (c, v) in res if v == vdd)
+    return codes, [res[(c, vdd)] for c in codes]
+
+
+def need_all_codes(codes):
+    if codes != list(range(256)):
+        missing = sorted(set(range(256)) - set(codes))
+        raise xm.MeasError(f"sweeps missing for {len(missing)} codes, first {missing[:5]}")
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("rneg", "loadcode", "pushing"):
+        print("usage: zx_post.py rneg|loadcode|pushing", file=sys.stderr)
+        return 2
+    what = argv[1]
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        res = solve_all(xm.zfiles(folder))
+        with open(os.path.join(folder, "zx_table.csv"), "w") as fh:
+            fh.write("code,vdd_mv,f_hz,ppm,rneg_kohm\n")
+            for (c, v), (f0, p, r) in sorted(res.items(), key=lambda kv: (kv[0][0], kv[0][1] or 0)):
+                fh.write(f"{c},{v if v is not None else ''},{f0:.6f},{p:.4f},{r / 1e3:.3f}\n")
+        if what in ("rneg", "loadcode"):
+            codes, vals = codes_at(res)
+            need_all_codes(codes)
+            ppm = [v[1] for v in vals]
+            rneg = [v[2] for v in vals]
+            if what == "rneg":
+                r, code = xm.worst_trim_rneg(ppm, rneg)
+                print(f"rneg_kohm = {r / 1e3:.3f}")
+                print(f"rneg_code = {code}")
+                print(f"rneg_code0_kohm = {rneg[0] / 1e3:.3f}")
+                print(f"rneg_code255_kohm = {rneg[255] / 1e3:.3f}")
+            else:
+                smax, smin, rng = xm.load_steps(ppm)
+                print(f"step_max_ppm = {smax:.4f}")
+                print(f"step_min_ppm = {smin:.4f}")
+                print(f"range_ppm = {rng:.3f}")
+                print(f"f_code0_ppm = {ppm[0]:.3f}")
+                print(f"f_code128_ppm = {ppm[128]:.3f}")
+                print(f"f_code255_ppm = {ppm[255]:.3f}")
+        else:
+            vdds = sorted({v for (_, v) in res})
+            codes = sorted({c for (c, _) in res})
+            if None in vdds or len(vdds) < 2:
+                raise xm.MeasError("pushing: sweeps need two or more VDD values")
+            worst = 0.0
+            for c in codes:
+                ps = []
+                for v in vdds:
+                    if (c, v) not in res:
+                        raise xm.MeasError(f"pushing: no sweep at code {c}, {v} mV")
+                    ps.append(res[(c, v)][1])
+                spread = max(ps) - min(ps)
+                print(f"shift_code{c}_ppm = {spread:.4f}")
+                worst = max(worst, spread)
+            print(f"shift_ppm = {worst:.4f}")
+    except xm.MeasError as e:
+        print(f"zx_post {what}: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,262 @@
+"""Tests of the project's own measurements (scripts/xomeas.py and the post
+scripts): known answers tight enough to catch a factor of 2 or a swapped
+sign, worst-picks in both orders, and inputs that must fail."""
+import math
+import os
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import xomeas as xm  # noqa: E402
+import osc_post  # noqa: E402
+
+
+def pierce_z(f, c1, c2, c0, gm, go):
+    """The two-port of the architecture's 'Frequency and negative resistance'."""
+    w = 2 * np.pi * np.asarray(f)
+    y1 = 1j * w * c1
+    y2 = 1j * w * c2 + go
+    return (y1 + y2 + gm) / ((y1 + 1j * w * c0) * (y2 + 1j * w * c0) - 1j * w * c0 * (1j * w * c0 - gm))
+
+
+SWEEP = np.linspace(32760.0, 32776.0, 9)
+
+
+def test_zero_reactance_load_capacitance_known_answer():
+    # No gm: Z = 1/(jw(CL + C0)); 8 pF of load (16 pF per node) and C0 = 1 pF
+    # give the datasheet's 32768 Hz from fs = 32763.450 Hz.
+    f0, rneg = xm.zero_reactance(SWEEP, pierce_z(SWEEP, 16e-12, 16e-12, 1e-12, 0.0, 0.0))
+    fs = 1 / (2 * math.pi * math.sqrt(xm.XTAL_LM * xm.XTAL_CM))
+    assert f0 == pytest.approx(fs * math.sqrt(1 + xm.XTAL_CM / 9e-12), rel=1e-9)
+    assert abs(xm.ppm(f0)) < 0.2
+    assert abs(rneg) < 1.0
+
+
+def test_zero_reactance_half_the_load_moves_the_frequency():
+    # A factor of 2 in the load capacitance moves f by about +140 ppm.
+    f0, _ = xm.zero_reactance(np.linspace(32760, 32790, 9),
+                              pierce_z(np.linspace(32760, 32790, 9), 8e-12, 8e-12, 1e-12, 0, 0))
+    expect = 1 / (2 * math.pi * math.sqrt(xm.XTAL_LM * xm.XTAL_CM)) * math.sqrt(1 + 2.5e-15 / 5e-12)
+    assert abs(f0 - expect) / expect < 1e-8
+
+
+def test_rneg_known_answer_and_sign():
+    # C0 = 0, go = 0: Rneg = gm / (w^2 C1 C2).
+    gm, c = 6.4e-6, 20e-12
+    f0, rneg = xm.zero_reactance(SWEEP, pierce_z(SWEEP, c, c, 0.0, gm, 0.0))
+    w = 2 * math.pi * f0
+    assert rneg == pytest.approx(gm / (w * w * c * c), rel=1e-4)
+    assert rneg > 200e3
+    # A passive circuit (no gm, a loss at XOUT) has a positive real part.
+    _, rpas = xm.zero_reactance(SWEEP, pierce_z(SWEEP, c, c, 1e-12, 0.0, 1e-6))
+    assert rpas < 0
+
+
+def test_zero_reactance_outside_sweep_fails():
+    f = np.linspace(32800.0, 32810.0, 5)
+    with pytest.raises(xm.MeasError):
+        xm.zero_reactance(f, pierce_z(f, 16e-12, 16e-12, 1e-12, 0, 0))
+
+
+def test_zero_reactance_bad_sweeps_fail():
+    with pytest.raises(xm.MeasError):
+        xm.zero_reactance(SWEEP[:2], pierce_z(SWEEP[:2], 16e-12, 16e-12, 1e-12, 0, 0))
+    with pytest.raises(xm.MeasError):
+        xm.zero_reactance(SWEEP[::-1], pierce_z(SWEEP[::-1], 16e-12, 16e-12, 1e-12, 0, 0))
+
+
+def test_worst_trim_rneg_both_orders():
+    ppm = [30.0, 15.0, 5.0, -10.0, -25.0]
+    r_up = [100.0, 300.0, 250.0, 210.0, 150.0]
+    assert xm.worst_trim_rneg(ppm, r_up) == (210.0, 3)
+    r_down = [100.0, 205.0, 250.0, 310.0, 150.0]
+    assert xm.worst_trim_rneg(ppm, r_down) == (205.0, 1)
+    with pytest.raises(xm.MeasError):
+        xm.worst_trim_rneg([40.0, 30.0], [1.0, 2.0])
+
+
+def test_load_steps_sign_and_worst():
+    smax, smin, rng = xm.load_steps([10.0, 9.0, 7.5, 7.0])
+    assert (smax, smin, rng) == (1.5, 0.5, 3.0)
+    smax, smin, rng = xm.load_steps([10.0, 10.5, 9.0])
+    assert smin == -0.5 and smax == 1.5 and rng == 1.0
+
+
+def test_read_table_failures(tmp_path):
+    with pytest.raises(xm.MeasError):
+        xm.read_table(str(tmp_path / "none.txt"))
+    p = tmp_path / "g.txt"
+    p.write_text(" frequency zre zim\n 1 2 3\n 2 x 4\n")
+    with pytest.raises(xm.MeasError):
+        xm.read_table(str(p))
+    p.write_text(" frequency zre zim\n 1 2 3\n 2 3\n")
+    with pytest.raises(xm.MeasError):
+        xm.read_table(str(p))
+    p.write_text(" frequency zre\n 1 2\n 2 3\n")
+    with pytest.raises(xm.MeasError):
+        xm.read_table(str(p), need=["frequency", "zim"])
+
+
+def damped(t, f, tau, a0=1e-6):
+    return a0 * np.exp(-t / tau) * np.sin(2 * np.pi * f * t)
+
+
+def test_envelope_passive_crystal_known_answer():
+    # A crystal with no gain decays with tau = 2 Lm / Rm = 0.472 s: over the
+    # 180 cycles between the centres of the first and last 20 of 200 cycles
+    # the envelope reads exp(-180 / (f tau)) = 0.9884.
+    f = 32768.0
+    t = np.arange(0, 200.5 / f, 1 / (f * 200))
+    tau = 2 * xm.XTAL_LM / xm.XTAL_RM
+    r = xm.envelope_ratio(t, damped(t, f, tau))
+    assert r == pytest.approx(math.exp(-180 / (f * tau)), abs=3e-4)
+    assert r < 1
+    assert xm.envelope_ratio(t, damped(t, f, -tau)) > 1
+
+
+def test_envelope_short_record_fails():
+    f = 32768.0
+    t = np.arange(0, 30 / f, 1 / (f * 100))
+    with pytest.raises(xm.MeasError):
+        xm.envelope_ratio(t, np.sin(2 * np.pi * f * t))
+
+
+def test_clock_ratio_follow_skip_none():
+    f = 32768.0
+    t = np.arange(0, 130 / f, 1 / (f * 100))
+    ix = np.sin(2 * np.pi * f * t)
+    follow = 1.2 * (np.sin(2 * np.pi * f * t - 0.3) > 0)
+    half = 1.2 * (np.sin(np.pi * f * t) > 0)
+    assert xm.clock_ratio(t, ix, follow, 1.2)[0] == pytest.approx(1.0)
+    assert xm.clock_ratio(t, ix, half, 1.2)[0] == pytest.approx(0.5, abs=0.011)
+    assert xm.clock_ratio(t, ix, np.zeros_like(t), 1.2)[0] == 0.0
+
+
+def test_duty_cycle_known_answer():
+    f = 1e3
+    t = np.linspace(0, 10e-3, 100001)
+    v = 1.2 * ((t * f) % 1.0 < 0.3)
+    assert xm.duty_cycle(t, v, 1.2, 0.0, 10e-3) == pytest.approx(30.0, abs=0.05)
+    assert xm.duty_cycle(t, 1.2 - v, 1.2, 0.0, 10e-3) == pytest.approx(70.0, abs=0.05)
+
+
+def test_window_mean_known_answer():
+    t = np.linspace(0, 1e-3, 2001)
+    y = 1e-6 + 0.5e-6 * np.sin(2 * np.pi * 10e3 * t)
+    assert xm.window_mean(t, y, 0.0, 1e-3) == pytest.approx(1e-6, rel=1e-4)
+    with pytest.raises(xm.MeasError):
+        xm.window_mean(t, y, 0.0, 2e-3)
+
+
+def write_z(folder, code, f, z, vdd=None):
+    name = f"z_c{code}" + (f"_v{vdd}" if vdd is not None else "") + ".txt"
+    with open(os.path.join(folder, name), "w") as fh:
+        fh.write(" frequency zre zim\n")
+        for ff, zz in zip(f, z):
+            fh.write(f" {ff:.8e} {zz.real:.8e} {zz.imag:.8e}\n")
+
+
+def run_post(script, folder, *args):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, os.path.join(ROOT, "scripts", script), *args],
+                          env=env, capture_output=True, text=True)
+
+
+def figures(out):
+    return {k.strip(): float(v) for k, v in (ln.split("=") for ln in out.splitlines() if "=" in ln)}
+
+
+def test_zx_post_loadcode_and_rneg(tmp_path):
+    f = np.linspace(32755.0, 32785.0, 7)
+    for code in range(256):
+        c = 14e-12 + code * 50e-15
+        write_z(str(tmp_path), code, f, pierce_z(f, c, c, 1.2e-12, 6.4e-6, 0.3e-6))
+    r = run_post("zx_post.py", tmp_path, "loadcode")
+    assert r.returncode == 0, r.stderr
+    fig = figures(r.stdout)
+    assert fig["step_min_ppm"] > 0 and fig["step_max_ppm"] < 2
+    assert fig["range_ppm"] == pytest.approx(fig["f_code0_ppm"] - fig["f_code255_ppm"], abs=1e-2)
+    r = run_post("zx_post.py", tmp_path, "rneg")
+    assert r.returncode == 0, r.stderr
+    fig = figures(r.stdout)
+    # Rneg falls with the load: the binding code is the highest that lies
+    # at or above -20 ppm.
+    assert fig["rneg_kohm"] < fig["rneg_code0_kohm"]
+    os.remove(tmp_path / "z_c77.txt")
+    assert run_post("zx_post.py", tmp_path, "loadcode").returncode != 0
+
+
+def test_zx_post_pushing(tmp_path):
+    f = np.linspace(32755.0, 32800.0, 7)
+    for code, c in ((0, 12e-12), (255, 25e-12)):
+        for vdd, gm in ((550, 6.0e-6), (700, 6.6e-6)):
+            write_z(str(tmp_path), code, f, pierce_z(f, c, c, 1.2e-12, gm, 0.3e-6), vdd)
+    r = run_post("zx_post.py", tmp_path, "pushing")
+    assert r.returncode == 0, r.stderr
+    fig = figures(r.stdout)
+    # More gm pulls the frequency up most where the node capacitance is small.
+    assert fig["shift_code0_ppm"] > fig["shift_code255_ppm"] > 0
+    assert fig["shift_ppm"] == fig["shift_code0_ppm"]
+    os.remove(tmp_path / "z_c255_v700.txt")
+    assert run_post("zx_post.py", tmp_path, "pushing").returncode != 0
+
+
+def test_zx_post_garbled_and_empty(tmp_path):
+    assert run_post("zx_post.py", tmp_path, "rneg").returncode != 0
+    (tmp_path / "z_c0.txt").write_text("garbage\n1 2\n")
+    assert run_post("zx_post.py", tmp_path, "loadcode").returncode != 0
+    assert run_post("zx_post.py", tmp_path, "nonsense").returncode != 0
+
+
+def osc_table(f=32768.0, cycles=200, tau=0.472, skip=False):
+    t = np.arange(0, cycles / f, 1 / (f * 100))
+    ix = damped(t, f, tau)
+    if skip:
+        clk = 1.2 * (np.sin(np.pi * f * t) > 0)
+    else:
+        clk = 1.2 * (np.sin(2 * np.pi * f * t - 0.5) > 0)
+    xin = 0.35 + 0.2 * np.sin(2 * np.pi * f * t)
+    xout = 0.35 - 0.2 * np.sin(2 * np.pi * f * t)
+    return {"time": t, "ix": ix, "xin": xin, "xout": xout, "clk": clk,
+            "vddh": np.full_like(t, 1.2), "ivdd": np.full_like(t, 0.9e-6),
+            "ivddh": 0.05e-6 * (1 + np.sin(2 * np.pi * f * t))}
+
+
+def test_osc_measure_known_answers():
+    out = osc_post.measure(osc_table())
+    assert out["envelope_ratio"] == pytest.approx(math.exp(-180 / (32768 * 0.472)), abs=3e-4)
+    assert out["clk_ratio"] == pytest.approx(1.0)
+    assert out["clk_duty_pct"] == pytest.approx(50.0, abs=1.0)
+    assert out["idd_ua"] == pytest.approx(0.95, rel=2e-3)
+    assert out["ain_mv"] == pytest.approx(200, rel=2e-3)
+    assert abs(out["xout_dc_shift_mv"]) < 0.5
+    assert abs(out["f_tran_ppm"]) < 1
+    assert osc_post.measure(osc_table(skip=True))["clk_ratio"] == pytest.approx(0.5, abs=0.011)
+
+
+def test_osc_post_missing_and_garbled(tmp_path):
+    assert run_post("osc_post.py", tmp_path).returncode != 0
+    (tmp_path / "osc_wave.txt").write_text(" time ix xin\n 0 1 2\n 1 2 3\n")
+    assert run_post("osc_post.py", tmp_path).returncode != 0
+
+
+def test_passive_crystal_in_ngspice(tmp_path):
+    # The bench crystal (benches/xtal.inc) started by its ISTART source and
+    # left to ring into capacitors alone: no gain, so the envelope decays.
+    assert shutil.which("ngspice"), "ngspice is required"
+    deck = open(os.path.join(HERE, "cases", "passive_xtal.sp")).read()
+    deck = deck.replace("XTAL_INC", os.path.join(ROOT, "benches", "xtal.inc"))
+    (tmp_path / "run.sp").write_text(deck)
+    r = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr
+    tab = xm.read_table(str(tmp_path / "wave.txt"), need=["time", "ix"])
+    ratio = xm.envelope_ratio(tab["time"], tab["ix"])
+    assert 0.985 < ratio < 0.990
+    _, amps = xm.cycle_amplitudes(tab["time"], tab["ix"])
+    assert amps[0] == pytest.approx(500e-9, rel=0.02)
