@@ -7,7 +7,8 @@ duty bench: squarer and level shifter at the minimum crystal amplitude
 * node at VDD - 0.25 V. CLK_OUT drives 20 fF (next stage and wire, stated
 * estimate). Leaf cells come from the sign-off header.
 * Figures: duty_pct (CLK_OUT high time over period at VDDH/2, 6 periods after
-* 30 settling cycles), ain_mv (node amplitude, half of peak to peak over the
+* 120 settling cycles: the squarer's bias loop settles in ~5 cycles at tt but
+* needs ~100 at ss_cold, where its pseudo-resistor current is 10 pA), ain_mv (node amplitude, half of peak to peak over the
 * same window), isq_na (squarer, from VDD), ils_na (level shifter, from VDDH),
 * ilsv_na (level shifter's input inverter, from VDD), all averaged over the
 * same whole periods.
@@ -31,10 +32,10 @@ CL CLK_OUT 0 20f
 set num_threads=1
 save v(XIN) v(CLK_OUT) v(VDDH) i(VDD) i(VDDS) i(VDDH)
 let per = 1/32768
-let tstop = 37*per
+let tstop = 127*per
 tran 20n $&tstop 0 100n
 let vh = v(vddh)[0]/2
-let t0 = 30*per
+let t0 = 120*per
 meas tran tr1 WHEN v(clk_out)=$&vh RISE=1 FROM=$&t0
 meas tran tr7 WHEN v(clk_out)=$&vh RISE=7 FROM=$&t0
 meas tran tf1 WHEN v(clk_out)=$&vh FALL=1 FROM=$&tr1

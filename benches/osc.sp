@@ -4,15 +4,17 @@ osc: the whole circuit oscillating, 200 crystal cycles, bias code 8, load code 1
 * VDD and VDDH currents apart, the XIN amplitude and the XOUT DC shift.
 * Start (design review R5): the motional current starts at 0.6 of the
 * amplitude estimate, so that a working oscillator must grow to its settled
-* amplitude. Estimate: XIN at a_est = 200 mV peak (XOUT clips about 150-250 mV
-* from its DC level), carried by a node of c_node = 17.9 pF at code 128
-* (9.8 pF fixed + 128 x 49 fF + 1.8 pF pin and wire): Im = a_est w c_node.
+* amplitude. Estimate: XIN at a_est = 100 mV peak: XOUT, whose swing about
+* equals XIN's at code 128 (equal banks), clips when its PMOS source leaves
+* saturation about 0.1 V above its DC level (OTA header); the node of
+* c_node = 17.9 pF at code 128 (9.8 pF fixed + 128 x 49 fF + 1.8 pF pin and
+* wire) carries it: Im = a_est w c_node.
 * Trapezoidal integration with a fixed maximum step (T/200): no numerical
 * damping of the envelope.
 .include xtal.inc
 .include top_env.inc
 .include ../circuits/sawxo_top.sp
-.param a_est = 0.2
+.param a_est = 0.1
 .param c_node = 17.9p
 .param i_start = {0.6*a_est*2*3.14159265*32768*c_node}
 XM XIN XOUT xtal_motional ppm=0 i0={i_start}

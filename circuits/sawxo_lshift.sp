@@ -15,14 +15,15 @@
 *   input edge; L = 1 um limits the crowbar current while IN crosses
 XMNA INB IN VSS VSS sg13_lv_nmos w=0.15u l=1u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XMPA INB IN VDD VDD sg13_lv_pmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* MN1: 0.15/15 - reference branch limited to <= 150 nA at VGS 0.70 V ff 70 C
-*   (R6); ~10 nA at ss_cold still slews Y in well under a microsecond
-XMN1 D1 IN VSS VSS sg13_lv_nmos w=0.15u l=15u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* MN1: 0.15/60 - reference branch limited to <= 150 nA while on (R6):
+*   137 nA at VGS 0.70 V ff 70 C, 82 nA tt, 46 nA ss_cold (0.15/15 drew 300 nA
+*   at tt); 46 nA still slews Y in ~0.1 us
+XMN1 D1 IN VSS VSS sg13_lv_nmos w=0.15u l=60u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * MP1, MP2: 0.5/1 - 1:1 mirror at VDDH; short, so D1 moves little and fast
 XMP1 D1 D1 VDDH VDDH sg13_lv_pmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMP2 Y D1 VDDH VDDH sg13_lv_pmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* MN2: 0.15/15 - equal to MN1: the fall current matches the rise current
-XMN2 Y INB VSS VSS sg13_lv_nmos w=0.15u l=15u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* MN2: 0.15/60 - equal to MN1: the fall current matches the rise current
+XMN2 Y INB VSS VSS sg13_lv_nmos w=0.15u l=60u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * output buffer at VDDH
 * MN3 0.15/2, MP3 0.3/2 - first stage, long L: Y moves at ~1 V/us, and a
 *   short inverter would draw microamperes while Y crosses mid-rail

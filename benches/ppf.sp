@@ -1,0 +1,66 @@
+sawxo PPF loop bench: alpha of the OTA's cross-coupled pair (loop broken at one gate, equivalent)
+* alpha = sqrt(T), T the loop gain of the cross-coupled pair M5/M6 broken at
+* one gate, at 100 Hz (T = 1 latches). T is taken from the 2x2 admittance
+* matrix of the pair's nodes A and B (xota.a, xota.b):
+*   T = Y_AB Y_BA / (Y_AA Y_BB)
+* i.e. the pair's negative (cross) conductance over the nodes' own positive
+* conductance. With the loop broken at M5's gate (held at its DC) and M5's gate
+* capacitance negligible at 100 Hz this is exactly the voltage return ratio
+* v(B)/v(gate); the two agreed to 1e-6 on the design's own netlist. The matrix
+* needs no break inside the cell: two AC current injections at A and at B
+* (Z matrix, inverted). Only xota.a and xota.b are probed. T is positive for
+* this pair (positive feedback); ppf_loop_gain is printed with its sign.
+* Conditions as benches/ota.sp: OTA + RFB, node loads, xtal_shunt, IBIAS 50 nA
+* sink with 1 GOhm; the operating point with the RFB loop closed; XIN and
+* XOUT held at AC ground by 1 F fixtures (no feedback through the crystal
+* nodes). Node capacitors are ideal C (see benches/ota.sp for the reason).
+.include xtal.inc
+.option gmin=1e-15 itl1=2000
+VDD VDD 0 {vdd}
+IB IBIAS 0 50n
+RIB IBIAS 0 1G
+XOTA XIN XOUT IBIAS VDD 0 sawxo_ota
+XRFB XIN XOUT VDD 0 sawxo_rfb
+XSH XIN XOUT xtal_shunt
+CL1 XIN 0 16.4p
+CL2 XOUT 0 16.4p
+CB1 XIN 0 1
+CB2 XOUT 0 1
+IJA 0 xota.a dc 0 ac 0
+IJB 0 xota.b dc 0 ac 0
+.nodeset v(xin)={vdd-0.2} v(xout)={vdd-0.2} v(xota.a)=0.25 v(xota.b)=0.25 v(xota.pd)={vdd-0.35}
+.control
+set numdgt=6
+op
+alter @ija[acmag] = 1
+ac lin 1 100 100
+let zaa = v(xota.a)
+let zba = v(xota.b)
+let tmp = real(zaa)
+set zaar = "$&tmp"
+let tmp = imag(zaa)
+set zaai = "$&tmp"
+let tmp = real(zba)
+set zbar = "$&tmp"
+let tmp = imag(zba)
+set zbai = "$&tmp"
+alter @ija[acmag] = 0
+alter @ijb[acmag] = 1
+ac lin 1 100 100
+let zab = v(xota.a)
+let zbb = v(xota.b)
+let zaa = $zaar + j($zaai)
+let zba = $zbar + j($zbai)
+let det = zaa*zbb - zab*zba
+let yaa = zbb/det
+let ybb = zaa/det
+let yab = -zab/det
+let yba = -zba/det
+let t = yab*yba/(yaa*ybb)
+let ppf_loop_gain = real(t)
+let alpha = sqrt(abs(ppf_loop_gain))
+let g_cross_us = sqrt(abs(real(yab*yba)))*1e6
+let g_node_us = sqrt(abs(real(yaa*ybb)))*1e6
+print alpha ppf_loop_gain g_cross_us g_node_us
+.endc
+.end
