@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 PYTHON  ?= python3
 CFG     := signoff/sawxo.toml
 
-.PHONY: all build sim pytest signoff test clean
+.PHONY: all build sim pytest signoff test clean plots
 
 all: build
 
@@ -32,3 +32,7 @@ test:
 
 clean:
 	rm -rf build
+
+# The datasheet's plots from the last `make signoff` (needs matplotlib)
+plots:
+	$(PYTHON) scripts/plot_datasheet.py build/signoff/sawxo

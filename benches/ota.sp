@@ -11,8 +11,9 @@ sawxo OTA block bench: OTA + RFB on loaded crystal nodes; gm, go, current, VCM, 
 *   margin_*_mv          each stack: VDS - 100 mV (saturation) or 400 mV - VSG
 *                        (diode), DAC pin - 150 mV; margin_min_mv the least
 *   rfb_rss_gohm         RFB small-signal resistance at the OTA's DC level
-*   rfb_rls_min_gohm     RFB large-signal V/I, minimum over +/-50..250 mV
-*                        between the pins (antiphase about the XIN level)
+*   rfb_rls_min_gohm     RFB large-signal R at 32.768 kHz: pin-to-pin amplitude
+*                        over the in-phase current, minimum over 0.05..0.3 V
+*                        (antiphase about the XIN level)
 * Two-port method: the operating point is found with the RFB loop closed (the
 * 1 F fixture capacitors are open at DC); in AC they force XIN to the test
 * source and hold XOUT at 0 V AC. VM in series with the OTA's and RFB's XOUT
@@ -32,7 +33,7 @@ VDD VDD 0 {vdd}
 IB IBIAS 0 50n
 RIB IBIAS 0 1G
 XOTA XIN XOUTP IBIAS VDD 0 sawxo_ota
-XRFB XIN XOUTP VDD 0 sawxo_rfb
+XRFB XIN XOUTP IBIAS VDD 0 sawxo_rfb
 VM XOUTP XOUT 0
 XSH XIN XOUT xtal_shunt
 CL1 XIN 0 16.4p
@@ -43,13 +44,19 @@ VA XA 0 0 ac 1
 CB2 XOUT XB 1
 VB XB 0 0 ac 0
 * RFB test instance: pins at V(XIN) +/- VDF/2 (B sources do not load XIN)
-VDF DF 0 0
+VDF DF 0 DC 0 SIN(0 0 32768)
 BRX RXS 0 V=V(XIN)+V(DF)/2
 BRY RY 0 V=V(XIN)-V(DF)/2
 VRX RXS RX 0
-XRT RX RY VDD 0 sawxo_rfb
+XRT RX RY IBIAS VDD 0 sawxo_rfb
+* nodesets: the RFB gate nodes (held at fA through TOhm at ss_cold) sit about
+* VDD - 0.37 V
 .nodeset v(xin)={vdd-0.2} v(xout)={vdd-0.2} v(xoutp)={vdd-0.2}
 + v(xota.a)=0.25 v(xota.b)=0.25 v(xota.pd)={vdd-0.35}
++ v(xrfb.vgr)={vdd-0.39} v(xrfb.g1)={vdd-0.37} v(xrfb.g2)={vdd-0.37}
++ v(xrfb.h1)={vdd-0.38} v(xrfb.h2)={vdd-0.38} v(xrfb.mid)={vdd-0.2}
++ v(xrt.vgr)={vdd-0.39} v(xrt.g1)={vdd-0.37} v(xrt.g2)={vdd-0.37}
++ v(xrt.h1)={vdd-0.38} v(xrt.h2)={vdd-0.38} v(xrt.mid)={vdd-0.2}
 .control
 set numdgt=6
 op
@@ -100,28 +107,42 @@ print margin_m0_diode_mv margin_dac_pin_mv margin_m1_mv margin_m3_diode_mv
 print margin_m2_mv margin_m4_diode_mv margin_mpd_diode_mv margin_mna_mv
 print margin_mpo_mv margin_mnb_mv margin_mq_mv margin_mnd_diode_mv
 print margin_ma_diode_mv margin_mns_mv margin_mc_mv margin_mb_mv margin_min_mv
-* RFB: current into its XIN-side pin at pin differences around 0
-set irf = ( )
-foreach d -0.25 -0.2 -0.15 -0.1 -0.05 0 0.05 0.1 0.15 0.2 0.25 0.01 -0.01
-  alter vdf dc = $d
-  op
-  let tmp = i(vrx)
-  set irf = ( $irf "$&tmp" )
-end
+* RFB small-signal: current into its XIN-side pin at +/-10 mV between the pins
+alter vdf dc = 0.01
+op
+let tmp = i(vrx)
+set irp = "$&tmp"
+alter vdf dc = -0.01
+op
+let irm = i(vrx)
 alter vdf dc = 0
-let rfb_rss_gohm = abs(0.02/($irf[12] - $irf[13]))/1e9
-let rls = vector(10)
-let rls[0] = abs(-0.25/($irf[1] - $irf[6]))/1e9
-let rls[1] = abs(-0.2/($irf[2] - $irf[6]))/1e9
-let rls[2] = abs(-0.15/($irf[3] - $irf[6]))/1e9
-let rls[3] = abs(-0.1/($irf[4] - $irf[6]))/1e9
-let rls[4] = abs(-0.05/($irf[5] - $irf[6]))/1e9
-let rls[5] = abs(0.05/($irf[7] - $irf[6]))/1e9
-let rls[6] = abs(0.1/($irf[8] - $irf[6]))/1e9
-let rls[7] = abs(0.15/($irf[9] - $irf[6]))/1e9
-let rls[8] = abs(0.2/($irf[10] - $irf[6]))/1e9
-let rls[9] = abs(0.25/($irf[11] - $irf[6]))/1e9
+let irp = $irp
+let rfb_rss_gohm = abs(0.02/(irp - irm))/1e9
+set rss = "$&rfb_rss_gohm"
+* RFB large-signal at 32.768 kHz: the pins swing in antiphase about XIN's DC
+* level, amplitude ad between them (0.05..0.3 V: +/-25..150 mV a pin); R is
+* ad over the in-phase fundamental of the pin current, read over the 9th and
+* 10th cycle (the gates follow their pins through CG1/CG2; their hold keeps
+* the operating point's level, the conservative case)
+set rl = ( )
+foreach ad 0.05 0.1 0.2 0.3
+  alter @vdf[sin] = [ 0 $ad 32768 ]
+  tran 0.2u 305.2u 0 0.2u
+  let ip = i(vrx)*sin(2*pi*32768*time)
+  meas tran iq integ ip from=244.14u to=305.18u
+  let tmp = $ad/abs(2*iq/61.035e-6)/1e9
+  set rl = ( $rl "$&tmp" )
+end
+alter @vdf[sin] = [ 0 0 32768 ]
+setplot const
+let rfb_rss_gohm = $rss
+let rls = vector(4)
+let rls[0] = $rl[1]
+let rls[1] = $rl[2]
+let rls[2] = $rl[3]
+let rls[3] = $rl[4]
 let rfb_rls_min_gohm = minimum(rls)
+print rls
 print rfb_rss_gohm rfb_rls_min_gohm
 * two-port at the run's VDD
 op

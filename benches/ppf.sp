@@ -20,7 +20,7 @@ VDD VDD 0 {vdd}
 IB IBIAS 0 50n
 RIB IBIAS 0 1G
 XOTA XIN XOUT IBIAS VDD 0 sawxo_ota
-XRFB XIN XOUT VDD 0 sawxo_rfb
+XRFB XIN XOUT IBIAS VDD 0 sawxo_rfb
 XSH XIN XOUT xtal_shunt
 CL1 XIN 0 16.4p
 CL2 XOUT 0 16.4p

@@ -12,7 +12,7 @@ XDAC IREF BIAS0 BIAS1 BIAS2 BIAS3 IBIAS VDD VSS sawxo_bias_dac
 * sustaining transconductor: XIN (PMOS bodies) -> XOUT
 XOTA XIN XOUT IBIAS VDD VSS sawxo_ota
 * DC feedback pseudo-resistor: sets XIN = XOUT at DC
-XRFB XIN XOUT VDD VSS sawxo_rfb
+XRFB XIN XOUT IBIAS VDD VSS sawxo_rfb
 * load banks, one per crystal pin, same code
 XBANK1 XIN LOAD0 LOAD1 LOAD2 LOAD3 LOAD4 LOAD5 LOAD6 LOAD7 VDD VSS sawxo_load_bank
 XBANK2 XOUT LOAD0 LOAD1 LOAD2 LOAD3 LOAD4 LOAD5 LOAD6 LOAD7 VDD VSS sawxo_load_bank

@@ -46,6 +46,82 @@ signoff/sawxo.toml BENCH --corner C --samples 0` unless said otherwise).
   of rhigh degeneration: 1.8 % over the pushing range (dac bench,
   ibias8_push_pct), which counts against the OTA's +/-3 % gm budget.
 
+## OTA (sawxo_ota) and feedback pseudo-resistor (sawxo_rfb)
+
+- **Output from the driven side was not inverting.** Symptom: with the
+  output sink mirrored from the driven node A, a rise at XIN lowered the
+  current drawn from XOUT (ota bench, sign of y21). Cause: a rise at the body
+  of M1 lowers M1's current, so A falls and a sink mirrored from A draws less.
+  Fix: XOUT is pulled down by an NMOS mirrored from the other node (B) and
+  pulled up by a PMOS mirror of A: both halves carry signal, 16-21 uS per uA
+  of output branch.
+- **Forward body bias of 0.25 V pushed XIN away from XOUT.** Symptom: at VSB
+  0.23 V the XIN - XOUT DC difference reached 90-370 mV at ff_hot. Cause: the
+  input's forward-biased source junction injects current into XIN, which the
+  >= 1 GOhm RFB must carry. Fix: VSB ~0.18-0.20 V from a VCM generator that
+  takes the difference of two PMOS gate voltages referenced to VDD; XOUT can
+  then rise only ~0.1-0.15 V above its DC level.
+- **gm lag.** Symptom: gm phase about -1.2 deg at 32.768 kHz. Cause: the pole
+  of node B. Fix: a ~100 fF lead capacitor (cap_cmim) from XIN to B:
+  -0.2 to -0.55 deg.
+- **gm moves with VDD.** Symptom: gm(0.70 V)/gm(0.55 V) = 1.08-1.10 at first,
+  1.04-1.06 now (ota bench), against +/-3 % (R3). Cause: the NMOS output
+  mirrors' drains sit at nodes that follow VDD, and in weak inversion their
+  current rises ~3 % per 0.1 V of drain voltage. Denser devices helped; a
+  cascode on the XOUT sink reached ~1.02-1.03 but leaves the sink in triode at
+  ss_cold. Open: listed in signoff/pending (row ota_gm_vdd and pushing).
+
+## Squarer (sawxo_squarer) and level shifter (sawxo_lshift)
+
+- **Duty would sit at Vtrip/VDD.** Symptom: a pseudo-resistor from the first
+  inverter's output to its input gave 43-53 % duty over the corners. Cause: it
+  balances the mean of the rail-to-rail output against the trip voltage.
+  Fix: two matched pA current sources steered by the output (up while OUT is
+  low, down while OUT is high) charge the gate only at 50 % duty; a replica
+  inverter gives the trip voltage VR as a DC node.
+- **Duty 44.5 % at tt with the inverter output as the sources' supply.**
+  Cause: their current depends exponentially on how close OUT1 gets to each
+  rail. Fix: sources from VDD and VSS, steered by switches.
+- **Duty 43 % with drain switches.** Cause: the off NMOS switch sat at VGS = 0
+  and leaked 30 pA into the gate (15 % of the source current). Fix: each
+  current is steered into VR in its off half, so the off switch sits at
+  VGS ~ -0.3 V.
+- **Duty 54 % at ss_cold.** Cause: the second pair of switches was driven by
+  OUT1, whose edges take 8 us at ss_cold. Fix: all four switches driven from
+  OUT and an inverted copy.
+- **Duty 44 % at ss_cold with 0.15/1 um switches.** Cause: ~2 fF of switch
+  gate capacitance against 0.15 fC a half cycle at 10 pA. Fix: minimum-size
+  switches: 47.8 %.
+- **Level shifter drew 167 nA average at tt.** Cause: the 0.15/15 um
+  reference NMOS carries 300 nA at VGS 0.6 V (R6). Fix: L = 60 um: 82 nA while
+  on at tt, 137 nA at ff_hot (85 nA average at ff_hot: over the 75 nA budget,
+  listed).
+- **Squarer start-up 48 cycles at ss_cold** (target 20, row limit 100). Cause:
+  the pseudo-resistor current follows subthreshold current and spreads 120x
+  between ss_cold (10 pA) and ff_hot (1.3 nA, the ceiling above which the
+  gate swing collapses). Open.
+
+## Whole circuit
+
+- **Operating point of the whole circuit failed.** Symptom: with the load
+  banks in place ngspice's operating point failed (gmin and source stepping),
+  fell back to a transient operating point and landed at XIN = 0.04 V,
+  XOUT = 0.6 V; the AC impedance then showed loss, not negative resistance.
+  Cause (found by removing parts, zsweep deck at tt): 2^k repeated unit
+  capacitors per bit, each cap_cmim with its 55 mOhm series resistor, on a
+  switched node held at pA level by the off-bit holder: the node's pA
+  conductance is lost in the rounding next to 128 x 18 S. Fix: one cap_cmim a
+  bit, sized to 2^k units at typical (binary ratios within 0.23 LSB at bcs and
+  wcs), and itl1 = 2000 in the sign-off options: the pushing bench's failed
+  operating points at 0.55 and 0.70 V converge with it.
+- **Envelope decays at typical.** Symptom: osc bench at tt: envelope_ratio
+  0.984 (start at 0.6 of a 200 mV estimate) and 0.990 (of 100 mV), against
+  0.988 for a crystal with no gain; XOUT's mean jumps ~+170 mV to near VDD in
+  the first cycles and clips. Cause under study: the DC bias loop through RFB
+  (~100 GOhm at tt, unity gain at 0.95 Hz) can't follow the mean-current
+  change that the oscillation brings within 200 cycles. Open: row startup in
+  signoff/pending.
+
 ## Benches
 
 - **Bench scalars lost between analyses.** Symptom: a figure computed before
