@@ -36,6 +36,10 @@ RL6 L6S LOAD6 1k
 RL7 L7S LOAD7 1k
 XDUT XIN XOUT CLK_OUT IREF BIAS0 BIAS1 BIAS2 BIAS3 LOAD0 LOAD1 LOAD2 LOAD3
 + LOAD4 LOAD5 LOAD6 LOAD7 VDD VDDH 0 sawxo_top
+* IKICK: 0 A, except when a deck retries a false operating point (design
+* notes): a kick of 1-2 fA into XIN changes the solver's path and moves the
+* true DC solution by microvolts (fA through the GOhm RFB).
+IKICK 0 XIN dc 0
 * CLK_OUT: a digital input and its wire (stated estimate)
 CCLK CLK_OUT 0 20f
 * C0 and the pin parasitics of the crystal and board

@@ -1,18 +1,35 @@
 zsweep: impedance at the crystal pins for every load code, bias code 8
-* Rows rneg (scripts/zx_post.py rneg) and loadcode (scripts/zx_post.py
-* loadcode) read the same sweeps. The crystal's motional arm is left out; a
+* Bench loadcode (scripts/zx_post.py loadcode); the rneg bench
+* (benches/rneg.sp) sweeps the same way at the codes it needs. The crystal's motional arm is left out; a
 * 1 A AC current between XOUT and XIN gives Z = V(XIN) - V(XOUT) of the whole
 * sustaining circuit (OTA, RFB, both banks, squarer input, C0, pin parasitics).
 * Each code: 9 points from 32764 to 32776 Hz (-122 to +244 ppm); the post
 * script fits Z and finds the zero of Im(Z_motional + Z).
+* At codes 0, 128 and 255 the two-port's Z matrix too (1 A into XIN, then
+* into XOUT, both to ground), from which zx_post.py finds the frequency with
+* the gm cut to its critical value, where the oscillation settles.
 .include xtal.inc
 .include top_env.inc
 .include ../circuits/sawxo_top.sp
+* False operating points (design notes): ngspice at times stops at a false
+* convergence of the whole circuit (XIN near 0 V, XOUT at VDD, nA of
+* unbalanced current at XIN), which reads as loss. KLU makes it rarer; where
+* Re Z at mid-sweep still reads as loss, the sweep is redone with IKICK at
+* +1, -1, +2, -2 fA; op_retries counts the redone sweeps and op_false_sweeps
+* those that still read as loss. The Z-matrix sweeps of a code keep the
+* kick that its floating sweep needed.
+.options klu
 IAC XOUT XIN dc 0 ac 1
+IA1 0 XIN dc 0 ac 0
+IA2 0 XOUT dc 0 ac 0
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+let nretry = 0
+let nfalse = 0
+let kk = 0
+let kick = 0
 let vh = @vvddh[dc]
 let code = 0
 while code < 256
@@ -25,12 +42,49 @@ while code < 256
     let k = k + 1
   end
   ac lin 9 32764 32776
+  let kk = 0
+  while real(v(xin)[4] - v(xout)[4]) gt 0 & kk lt 4
+    let kk = kk + 1
+    let kick = (2*(kk - 2*floor(kk/2)) - 1)*floor((kk + 1)/2)*1e-15
+    alter ikick dc = kick
+    destroy all
+    ac lin 9 32764 32776
+  end
+  let nretry = nretry + kk
+  let nfalse = nfalse + (real(v(xin)[4] - v(xout)[4]) gt 0)
   let zre = real(v(xin)-v(xout))
   let zim = imag(v(xin)-v(xout))
   set fname = "z_c{$&code}.txt"
   wrdata $fname zre zim
   destroy all
+  if code = 0 | code = 128 | code = 255
+    alter iac acmag = 0
+    alter ia1 acmag = 1
+    ac lin 9 32764 32776
+    let z11re = real(v(xin))
+    let z11im = imag(v(xin))
+    let z21re = real(v(xout))
+    let z21im = imag(v(xout))
+    set fname = "zm1_c{$&code}.txt"
+    wrdata $fname z11re z11im z21re z21im
+    destroy all
+    alter ia1 acmag = 0
+    alter ia2 acmag = 1
+    ac lin 9 32764 32776
+    let z12re = real(v(xin))
+    let z12im = imag(v(xin))
+    let z22re = real(v(xout))
+    let z22im = imag(v(xout))
+    set fname = "zm2_c{$&code}.txt"
+    wrdata $fname z12re z12im z22re z22im
+    destroy all
+    alter ia2 acmag = 0
+    alter iac acmag = 1
+  end
+  alter ikick dc = 0
   let code = code + 1
 end
+echo "op_retries = $&nretry"
+echo "op_false_sweeps = $&nfalse"
 .endc
 .end

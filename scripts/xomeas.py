@@ -110,6 +110,71 @@ def zero_reactance(f, zc, lm=XTAL_LM, cm=XTAL_CM, rm=XTAL_RM):
     return f0, rneg
 
 
+def pin_z_from_matrix(z11, z12, z21, z22, s=1.0):
+    """Impedance between the crystal pins (a current into XIN, out of XOUT)
+    from the two-port's Z matrix (port 1 XIN, port 2 XOUT, both to ground),
+    with the amplifier's transconductance scaled by s.
+
+    The transconductance is the non-reciprocal part of the Y matrix,
+    y21 - y12; s scales it and leaves every capacitance and conductance,
+    C0 and the OTA's output conductance among them, as it is.
+    """
+    det = z11 * z22 - z12 * z21
+    y11, y12, y21, y22 = z22 / det, -z12 / det, -z21 / det, z11 / det
+    y21 = y12 + s * (y21 - y12)
+    return (y11 + y22 + y12 + y21) / (y11 * y22 - y12 * y21)
+
+
+def read_zmatrix(path1, path2):
+    """A two-port sweep in two files: path1 with 1 A into port 1 (columns
+    frequency z11re z11im z21re z21im), path2 with 1 A into port 2 (frequency
+    z12re z12im z22re z22im). Returns (f, z11, z12, z21, z22)."""
+    t1 = read_table(path1, need=["frequency", "z11re", "z11im", "z21re", "z21im"])
+    t2 = read_table(path2, need=["frequency", "z12re", "z12im", "z22re", "z22im"])
+    if t1["frequency"].size != t2["frequency"].size or not np.allclose(
+            t1["frequency"], t2["frequency"], rtol=1e-12, atol=0):
+        raise MeasError(f"{path1}, {path2}: the two sweeps' frequencies differ")
+
+    def c(t, n):
+        return t[n + "re"] + 1j * t[n + "im"]
+    return t1["frequency"], c(t1, "z11"), c(t2, "z12"), c(t1, "z21"), c(t2, "z22")
+
+
+def zero_reactance_critical(f, z11, z12, z21, z22, lm=XTAL_LM, cm=XTAL_CM,
+                            rm=XTAL_RM):
+    """Zero-reactance frequency with the sustaining gm cut to its critical
+    value, where the oscillation settles (second review of the plan, case 1).
+
+    In oscillation the amplifier's large-signal Gm falls until the negative
+    resistance equals the crystal's Rm; the frequency then lies below the
+    small-signal one, the more so the smaller the load. From the two-port's
+    Z matrix the transconductance is scaled by s (pin_z_from_matrix) and s
+    is bisected until Rneg at the zero of reactance equals rm.
+    Returns (f0 in Hz, s = gm_critical/gm).
+    """
+    f = np.asarray(f, dtype=float)
+    zs = [np.asarray(z, dtype=complex) for z in (z11, z12, z21, z22)]
+    if f.size < 3 or any(z.size != f.size for z in zs):
+        raise MeasError("zero_reactance_critical: need three or more sweep points")
+
+    def at(s):
+        return zero_reactance(f, pin_z_from_matrix(*zs, s=s), lm, cm, rm)
+
+    f1, r1 = at(1.0)
+    if r1 <= rm:
+        raise MeasError(f"zero_reactance_critical: Rneg {r1:.4g} ohm at full gm "
+                        f"is not above Rm {rm:.4g} ohm: no oscillation")
+    lo, hi = 0.0, 1.0
+    for _ in range(50):
+        mid = 0.5 * (lo + hi)
+        if at(mid)[1] < rm:
+            lo = mid
+        else:
+            hi = mid
+    s = 0.5 * (lo + hi)
+    return at(s)[0], s
+
+
 def ppm(f, fref=F_NOM):
     return (np.asarray(f, dtype=float) / fref - 1.0) * 1e6
 

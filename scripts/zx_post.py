@@ -5,10 +5,14 @@ sustaining circuit presents between XIN and XOUT per load code (z_cCODE.txt)
 or per load code and VDD (z_cCODE_vMILLIVOLTS.txt). This script finds each
 sweep's zero-reactance frequency with the crystal's motional arm, and prints:
 
-  rneg:     rneg_kohm (least Rneg over the codes that trim a -20..+20 ppm
-            crystal), rneg_code, rneg_code0_kohm, rneg_code255_kohm
+  rneg:     rneg_kohm (least Rneg over the swept codes that trim a
+            -20..+20 ppm crystal; benches/rneg.sp sweeps codes 0, 255 and
+            a bisection for the last code at or above -20 ppm), rneg_code,
+            rneg_code0_kohm, rneg_code255_kohm
   loadcode: step_max_ppm, step_min_ppm, range_ppm, f_code0_ppm,
-            f_code255_ppm, f_code128_ppm
+            f_code255_ppm, f_code128_ppm, and at codes 0 and 255 the
+            frequency with the gm cut to its critical value (the settled
+            oscillation): f_code0_crit_ppm, f_code128_crit_ppm, f_code255_crit_ppm
   pushing:  shift_ppm (largest spread across VDD at any code), and the spread
             at each code
 
@@ -42,6 +46,23 @@ def need_all_codes(codes):
         raise xm.MeasError(f"sweeps missing for {len(missing)} codes, first {missing[:5]}")
 
 
+def check_rneg_search(codes, ppm, lo=-20.0):
+    """The rneg deck sweeps codes 0 and 255 and bisects for the last code at
+    or above lo ppm. Fails unless both ends are there and that code is 255
+    or its next code was swept and lies below lo: the search found the
+    boundary, so the worst trimming code is among the sweeps."""
+    if 0 not in codes or 255 not in codes:
+        raise xm.MeasError("rneg: sweeps at codes 0 and 255 are needed")
+    p = dict(zip(codes, ppm))
+    above = [c for c in codes if p[c] >= lo]
+    if not above:
+        raise xm.MeasError(f"rneg: no swept code lies at or above {lo} ppm")
+    b = max(above)
+    if b != 255 and (b + 1 not in p or p[b + 1] >= lo):
+        raise xm.MeasError(f"rneg: code {b} is the last swept at or above {lo} ppm "
+                           f"but code {b + 1} was not swept below it")
+
+
 def main(argv):
     if len(argv) != 2 or argv[1] not in ("rneg", "loadcode", "pushing"):
         print("usage: zx_post.py rneg|loadcode|pushing", file=sys.stderr)
@@ -54,25 +75,34 @@ def main(argv):
             fh.write("code,vdd_mv,f_hz,ppm,rneg_kohm\n")
             for (c, v), (f0, p, r) in sorted(res.items(), key=lambda kv: (kv[0][0], kv[0][1] or 0)):
                 fh.write(f"{c},{v if v is not None else ''},{f0:.6f},{p:.4f},{r / 1e3:.3f}\n")
-        if what in ("rneg", "loadcode"):
+        if what == "rneg":
+            codes, vals = codes_at(res)
+            ppm = [v[1] for v in vals]
+            rneg = [v[2] for v in vals]
+            check_rneg_search(codes, ppm)
+            r, k = xm.worst_trim_rneg(ppm, rneg)
+            byc = dict(zip(codes, rneg))
+            print(f"rneg_kohm = {r / 1e3:.3f}")
+            print(f"rneg_code = {codes[k]}")
+            print(f"rneg_code0_kohm = {byc[0] / 1e3:.3f}")
+            print(f"rneg_code255_kohm = {byc[255] / 1e3:.3f}")
+        elif what == "loadcode":
             codes, vals = codes_at(res)
             need_all_codes(codes)
             ppm = [v[1] for v in vals]
-            rneg = [v[2] for v in vals]
-            if what == "rneg":
-                r, code = xm.worst_trim_rneg(ppm, rneg)
-                print(f"rneg_kohm = {r / 1e3:.3f}")
-                print(f"rneg_code = {code}")
-                print(f"rneg_code0_kohm = {rneg[0] / 1e3:.3f}")
-                print(f"rneg_code255_kohm = {rneg[255] / 1e3:.3f}")
-            else:
-                smax, smin, rng = xm.load_steps(ppm)
-                print(f"step_max_ppm = {smax:.4f}")
-                print(f"step_min_ppm = {smin:.4f}")
-                print(f"range_ppm = {rng:.3f}")
-                print(f"f_code0_ppm = {ppm[0]:.3f}")
-                print(f"f_code128_ppm = {ppm[128]:.3f}")
-                print(f"f_code255_ppm = {ppm[255]:.3f}")
+            smax, smin, rng = xm.load_steps(ppm)
+            print(f"step_max_ppm = {smax:.4f}")
+            print(f"step_min_ppm = {smin:.4f}")
+            print(f"range_ppm = {rng:.3f}")
+            print(f"f_code0_ppm = {ppm[0]:.3f}")
+            print(f"f_code128_ppm = {ppm[128]:.3f}")
+            print(f"f_code255_ppm = {ppm[255]:.3f}")
+            for c in (0, 128, 255):
+                zm = xm.read_zmatrix(os.path.join(folder, f"zm1_c{c}.txt"),
+                                     os.path.join(folder, f"zm2_c{c}.txt"))
+                fc, s = xm.zero_reactance_critical(*zm)
+                print(f"f_code{c}_crit_ppm = {xm.ppm(fc):.3f}")
+                print(f"gm_crit_ratio_code{c} = {s:.4f}")
         else:
             vdds = sorted({v for (_, v) in res})
             codes = sorted({c for (c, _) in res})

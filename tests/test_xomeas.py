@@ -58,6 +58,69 @@ def test_rneg_known_answer_and_sign():
     assert rpas < 0
 
 
+def _critical_by_brute_force(c1, c2, c0, go):
+    """Reference: bisect gm itself in the full two-port until Rneg = Rm."""
+    lo, hi = 0.0, 7e-6
+    for _ in range(60):
+        gm = 0.5 * (lo + hi)
+        if xm.zero_reactance(SWEEP, pierce_z(SWEEP, c1, c2, c0, gm, go))[1] < xm.XTAL_RM:
+            lo = gm
+        else:
+            hi = gm
+    return xm.zero_reactance(SWEEP, pierce_z(SWEEP, c1, c2, c0, gm, go))[0], gm
+
+
+def pierce_zmatrix(f, c1, c2, c0, gm, go):
+    """The same circuit as pierce_z as a two-port to ground: Z = inv(Y)."""
+    w = 2 * np.pi * np.asarray(f)
+    y11 = 1j * w * (c1 + c0)
+    y12 = -1j * w * c0
+    y21 = gm - 1j * w * c0
+    y22 = go + 1j * w * (c2 + c0)
+    det = y11 * y22 - y12 * y21
+    return y22 / det, -y12 / det, -y21 / det, y11 / det
+
+
+def test_pin_z_from_matrix_matches_the_floating_two_port():
+    zm = pierce_zmatrix(SWEEP, 12e-12, 14e-12, 1.2e-12, 7e-6, 0.3e-6)
+    assert np.allclose(xm.pin_z_from_matrix(*zm), pierce_z(SWEEP, 12e-12, 14e-12, 1.2e-12, 7e-6, 0.3e-6),
+                       rtol=1e-9, atol=0)
+    assert np.allclose(xm.pin_z_from_matrix(*zm, s=0.5),
+                       pierce_z(SWEEP, 12e-12, 14e-12, 1.2e-12, 3.5e-6, 0.3e-6), rtol=1e-9, atol=0)
+
+
+def test_zero_reactance_critical_known_answer():
+    # At 12 pF a node, 7 uS pulls the frequency several ppm above its
+    # critical-gm value.
+    zm = pierce_zmatrix(SWEEP, 12e-12, 12e-12, 1.2e-12, 7e-6, 0.0)
+    f_ref, gm_ref = _critical_by_brute_force(12e-12, 12e-12, 1.2e-12, 0.0)
+    f_c, s = xm.zero_reactance_critical(SWEEP, *zm)
+    assert xm.ppm(f_c) == pytest.approx(xm.ppm(f_ref), abs=0.01)
+    assert s == pytest.approx(gm_ref / 7e-6, rel=1e-3)
+    # the critical gm lowers the frequency: the sign of the pull
+    f_ss = xm.zero_reactance(SWEEP, pierce_z(SWEEP, 12e-12, 12e-12, 1.2e-12, 7e-6, 0.0))[0]
+    assert xm.ppm(f_ss) - xm.ppm(f_c) > 2.0
+
+
+def test_zero_reactance_critical_with_output_conductance():
+    zm = pierce_zmatrix(SWEEP, 12e-12, 14e-12, 1.2e-12, 7e-6, 0.3e-6)
+    f_ref, gm_ref = _critical_by_brute_force(12e-12, 14e-12, 1.2e-12, 0.3e-6)
+    f_c, s = xm.zero_reactance_critical(SWEEP, *zm)
+    assert xm.ppm(f_c) == pytest.approx(xm.ppm(f_ref), abs=0.01)
+    assert s == pytest.approx(gm_ref / 7e-6, rel=1e-3)
+
+
+def test_zero_reactance_critical_no_oscillation_fails():
+    zm = pierce_zmatrix(SWEEP, 12e-12, 12e-12, 1.2e-12, 0.2e-6, 0.0)
+    with pytest.raises(xm.MeasError):
+        xm.zero_reactance_critical(SWEEP, *zm)
+    # gm of the wrong sign (a non-inverting amplifier) is a loss
+    with pytest.raises(xm.MeasError):
+        xm.zero_reactance_critical(SWEEP, *pierce_zmatrix(SWEEP, 12e-12, 12e-12, 1.2e-12, -7e-6, 0.0))
+    with pytest.raises(xm.MeasError):
+        xm.zero_reactance_critical(SWEEP[:2], *(z[:2] for z in zm))
+
+
 def test_zero_reactance_outside_sweep_fails():
     f = np.linspace(32800.0, 32810.0, 5)
     with pytest.raises(xm.MeasError):
@@ -162,6 +225,15 @@ def write_z(folder, code, f, z, vdd=None):
             fh.write(f" {ff:.8e} {zz.real:.8e} {zz.imag:.8e}\n")
 
 
+def write_zm(folder, code, f, zm):
+    z11, z12, z21, z22 = zm
+    for name, cols in (("zm1", (("z11", z11), ("z21", z21))), ("zm2", (("z12", z12), ("z22", z22)))):
+        with open(os.path.join(folder, f"{name}_c{code}.txt"), "w") as fh:
+            fh.write(" frequency " + " ".join(f"{n}re {n}im" for n, _ in cols) + "\n")
+            for k, ff in enumerate(f):
+                fh.write(f" {ff:.8e} " + " ".join(f"{z[k].real:.10e} {z[k].imag:.10e}" for _, z in cols) + "\n")
+
+
 def run_post(script, folder, *args):
     env = dict(os.environ, SIGNOFF_DIR=str(folder))
     return subprocess.run([sys.executable, os.path.join(ROOT, "scripts", script), *args],
@@ -177,19 +249,66 @@ def test_zx_post_loadcode_and_rneg(tmp_path):
     for code in range(256):
         c = 14e-12 + code * 50e-15
         write_z(str(tmp_path), code, f, pierce_z(f, c, c, 1.2e-12, 6.4e-6, 0.3e-6))
+        if code in (0, 128, 255):
+            write_zm(str(tmp_path), code, f, pierce_zmatrix(f, c, c, 1.2e-12, 6.4e-6, 0.3e-6))
     r = run_post("zx_post.py", tmp_path, "loadcode")
     assert r.returncode == 0, r.stderr
     fig = figures(r.stdout)
     assert fig["step_min_ppm"] > 0 and fig["step_max_ppm"] < 2
     assert fig["range_ppm"] == pytest.approx(fig["f_code0_ppm"] - fig["f_code255_ppm"], abs=1e-2)
+    # the settled (critical-gm) frequency lies below the small-signal one
+    assert fig["f_code0_crit_ppm"] < fig["f_code0_ppm"]
+    assert fig["f_code255_crit_ppm"] < fig["f_code255_ppm"]
+    # and the pull is largest at the smallest load
+    assert (fig["f_code0_ppm"] - fig["f_code0_crit_ppm"]
+            > fig["f_code255_ppm"] - fig["f_code255_crit_ppm"])
+    f_ref, _ = _critical_by_brute_force(14e-12, 14e-12, 1.2e-12, 0.3e-6)
+    assert fig["f_code0_crit_ppm"] == pytest.approx(xm.ppm(f_ref), abs=0.02)
     r = run_post("zx_post.py", tmp_path, "rneg")
     assert r.returncode == 0, r.stderr
     fig = figures(r.stdout)
     # Rneg falls with the load: the binding code is the highest that lies
     # at or above -20 ppm.
     assert fig["rneg_kohm"] < fig["rneg_code0_kohm"]
+    os.remove(tmp_path / "zm2_c255.txt")
+    assert run_post("zx_post.py", tmp_path, "loadcode").returncode != 0
     os.remove(tmp_path / "z_c77.txt")
     assert run_post("zx_post.py", tmp_path, "loadcode").returncode != 0
+
+
+def test_zx_post_rneg_from_a_search(tmp_path):
+    # The rneg deck's sweeps: codes 0, 255 and a bisection for the last code
+    # at or above -20 ppm. Node capacitance 14 pF + 50 fF a code.
+    f = np.linspace(32755.0, 32785.0, 7)
+
+    def sweep(code):
+        c = 14e-12 + code * 50e-15
+        write_z(str(tmp_path), code, f, pierce_z(f, c, c, 1.2e-12, 6.4e-6, 0.3e-6))
+        f0, _ = xm.zero_reactance(f, pierce_z(f, c, c, 1.2e-12, 6.4e-6, 0.3e-6))
+        return xm.ppm(f0)
+
+    sweep(0)
+    sweep(255)
+    lo, hi = 0, 255
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if sweep(mid) >= -20:
+            lo = mid
+        else:
+            hi = mid
+    r = run_post("zx_post.py", tmp_path, "rneg")
+    assert r.returncode == 0, r.stderr
+    fig = figures(r.stdout)
+    assert fig["rneg_code"] == lo
+    # Rneg at the binding code from the closed form: the least over the search
+    assert fig["rneg_kohm"] < fig["rneg_code0_kohm"]
+    assert fig["rneg_kohm"] > fig["rneg_code255_kohm"] or lo == 255
+    # without the code just past the boundary the search is unproven
+    os.remove(tmp_path / f"z_c{lo + 1}.txt")
+    assert run_post("zx_post.py", tmp_path, "rneg").returncode != 0
+    sweep(lo + 1)
+    os.remove(tmp_path / "z_c255.txt")
+    assert run_post("zx_post.py", tmp_path, "rneg").returncode != 0
 
 
 def test_zx_post_pushing(tmp_path):
@@ -238,6 +357,15 @@ def test_osc_measure_known_answers():
     assert abs(out["xout_dc_shift_mv"]) < 0.5
     assert abs(out["f_tran_ppm"]) < 1
     assert osc_post.measure(osc_table(skip=True))["clk_ratio"] == pytest.approx(0.5, abs=0.011)
+    assert out["op_offset_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_osc_op_offset_both_signs():
+    # XIN 60 mV below or above XOUT at t = 0 reads 60 mV either way
+    for d in (-0.06, 0.06):
+        tab = osc_table()
+        tab["xin"] = tab["xin"] + d
+        assert osc_post.measure(tab)["op_offset_mv"] == pytest.approx(60.0, rel=1e-6)
 
 
 def test_osc_post_missing_and_garbled(tmp_path):

@@ -117,12 +117,58 @@ signoff/sawxo.toml BENCH --corner C --samples 0` unless said otherwise).
 - **Envelope decays at typical.** Symptom: osc bench at tt: envelope_ratio
   0.984 (start at 0.6 of a 200 mV estimate) and 0.990 (of 100 mV), against
   0.988 for a crystal with no gain; XOUT's mean jumps ~+170 mV to near VDD in
-  the first cycles and clips. Cause under study: the DC bias loop through RFB
+  the first cycles and clips. Cause: the DC bias loop through the first RFB
   (~100 GOhm at tt, unity gain at 0.95 Hz) can't follow the mean-current
-  change that the oscillation brings within 200 cycles. Open: row startup in
-  signoff/pending.
+  change that the oscillation brings within 200 cycles, and that RFB's
+  resistance fell with the swing. Fix: the replica-biased RFB (a few GOhm,
+  bounded in both polarities, rising with the swing): biasloop bench at tt,
+  unity gain 57 Hz, phase margin 90 deg; osc bench at tt: envelope_ratio
+  1.105, XOUT mean shift -1.8 mV.
+- **The transient frequency reads about -75 ppm.** Symptom: osc bench at tt,
+  f_tran_ppm = -75.5 at code 128, where the impedance sweep puts code 128
+  within a few ppm of nominal. Cause: trapezoidal integration with a step of
+  T/200 turns each cycle by (w h)^2/12 = 82 ppm less than the exact circuit.
+  Fix: none needed; f_tran_ppm is a printed figure, not a row, and the
+  frequency rows come from the impedance sweeps. Noted in benches/osc.sp.
+- **The supply current is read below the settled amplitude** (second review
+  of the plan, S3). Symptom: the osc bench starts at 0.6 of a 100 mV
+  estimate and grows only 10 % in 200 cycles (tt), while the envelope's time
+  constant is some 2,000 cycles: idd (0.854 uA at tt) is read at an
+  amplitude that is not the settled one, and the OTA's mean current rises
+  with the swing at its body. Fix: the oscsettle bench brackets the start
+  amplitude between a growing and a decaying envelope and reads idd in a run
+  started inside the bracket (row idd_settled); the osc bench keeps its
+  reduced start for the startup row.
 
 ## Benches
+
+- **False operating points of the whole circuit.** Symptom: loadcode bench
+  at tt: codes 0 and 16 read Rneg = -15 kOhm (loss) between codes at
+  +400..+770 kOhm, and the critical-gm finder reported no oscillation; the
+  oscsettle bench's trials at random collapsed or stopped with "timestep too
+  small". The operating point at those codes had XIN ~0.06 V, XOUT at VDD,
+  the RFB's gates ~0.3 V away from their replica level. Cause: not a second
+  state of the circuit: with 0 V sources in series, that solution leaves
+  0.53 nA flowing out of the input device's body into XIN with nothing to
+  take it (the balanced solution sums to 0.01 pA), so ngspice stopped at a
+  false convergence; which code hits it follows the solver's path (gmin and
+  gminsteps did not matter; tighter reltol/abstol/vntol made every code hit
+  it). A 3 s transient from the balanced point stays there (XIN 0.41636 V at
+  10 ms and at 3 s, tt, code 1). Fix: the whole-circuit decks use KLU (one
+  false point in 256 codes at tt, against 3 in 11 with the default solver),
+  and redo a sweep or run whose operating point is false with a 1-2 fA kick
+  into XIN (IKICK in benches/top_env.inc), which changes the solver's path
+  (code 21 at tt: false without, balanced with +1 fA). The benches print
+  the retries and what stayed false (rows op_state_*).
+- **The critical-gm frequency was misread with an output conductance.**
+  Symptom: a first finder scaled the real part of the pin impedance (C0
+  taken out) by gm_crit/gm; its test with go = 0.3 uS read 42.0 ppm where
+  bisecting gm in the full two-port gives 25.5 ppm. Cause: with go the term
+  gm/(Y1 Y2) is complex, so gm moves the reactance too. Fix: the zsweep
+  bench writes the two-port's Z matrix at codes 0, 128 and 255; the finder
+  scales the Y matrix's non-reciprocal part (y21 - y12, the
+  transconductance) and keeps every capacitance and conductance
+  (tests/test_xomeas.py, within 0.01 ppm of the brute-force bisection).
 
 - **Bench scalars lost between analyses.** Symptom: a figure computed before
   an `ac` command read as unknown after it. Cause: ngspice `let` vectors
