@@ -31,8 +31,10 @@ let nfalse = 0
 let kk = 0
 let kick = 0
 let vh = @vvddh[dc]
-let code = 0
-while code < 256
+compose clist values 0 1 2 4 8 16 32 64 128 85 127 170 254
+let n = 0
+while n < 13
+  let code = clist[n]
   let k = 0
   while k < 8
     let bit = floor(code/2^k) - 2*floor(code/2^(k+1))
@@ -57,7 +59,8 @@ while code < 256
   set fname = "z_c{$&code}.txt"
   wrdata $fname zre zim
   destroy all
-  if code = 0 | code = 128 | code = 255
+  * the Z matrix keeps the kick that the floating sweep needed
+  if n < 9
     alter iac acmag = 0
     alter ia1 acmag = 1
     ac lin 9 32764 32776
@@ -82,7 +85,7 @@ while code < 256
     alter iac acmag = 1
   end
   alter ikick dc = 0
-  let code = code + 1
+  let n = n + 1
 end
 echo "op_retries = $&nretry"
 echo "op_false_sweeps = $&nfalse"

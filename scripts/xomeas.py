@@ -110,19 +110,54 @@ def zero_reactance(f, zc, lm=XTAL_LM, cm=XTAL_CM, rm=XTAL_RM):
     return f0, rneg
 
 
-def pin_z_from_matrix(z11, z12, z21, z22, s=1.0):
+def y_from_z(z11, z12, z21, z22):
+    """The Y matrix of a two-port from its Z matrix: (y11, y12, y21, y22)."""
+    det = z11 * z22 - z12 * z21
+    return z22 / det, -z12 / det, -z21 / det, z11 / det
+
+
+def z_from_y(y11, y12, y21, y22):
+    """The Z matrix of a two-port from its Y matrix (the same 2 x 2 inverse)."""
+    return y_from_z(y11, y12, y21, y22)
+
+
+def pin_z_from_y(y11, y12, y21, y22, s=1.0):
     """Impedance between the crystal pins (a current into XIN, out of XOUT)
-    from the two-port's Z matrix (port 1 XIN, port 2 XOUT, both to ground),
+    from the two-port's Y matrix (port 1 XIN, port 2 XOUT, both to ground),
     with the amplifier's transconductance scaled by s.
 
     The transconductance is the non-reciprocal part of the Y matrix,
     y21 - y12; s scales it and leaves every capacitance and conductance,
     C0 and the OTA's output conductance among them, as it is.
     """
-    det = z11 * z22 - z12 * z21
-    y11, y12, y21, y22 = z22 / det, -z12 / det, -z21 / det, z11 / det
     y21 = y12 + s * (y21 - y12)
     return (y11 + y22 + y12 + y21) / (y11 * y22 - y12 * y21)
+
+
+def pin_z_from_matrix(z11, z12, z21, z22, s=1.0):
+    """pin_z_from_y of the two-port given by its Z matrix."""
+    return pin_z_from_y(*y_from_z(z11, z12, z21, z22), s=s)
+
+
+def compose_codes(y_zero, y_bits):
+    """Y matrices of all 256 load codes from code 0 and the eight one-bit
+    codes. y_zero and y_bits[k] (code 2^k) are (y11, y12, y21, y22) tuples
+    of arrays over one sweep. Each bit is a shunt branch at its pin whose
+    operating point follows its own code line alone, so
+    Y(code) = Y(0) + sum over its bits of (Y(2^k) - Y(0)).
+    Returns a list of 256 such tuples."""
+    if len(y_bits) != 8:
+        raise MeasError(f"compose_codes: {len(y_bits)} one-bit codes, 8 needed")
+    dys = [tuple(yb[i] - y_zero[i] for i in range(4)) for yb in y_bits]
+    out = []
+    for code in range(256):
+        y = [np.array(y_zero[i], dtype=complex) for i in range(4)]
+        for k in range(8):
+            if code >> k & 1:
+                for i in range(4):
+                    y[i] = y[i] + dys[k][i]
+        out.append(tuple(y))
+    return out
 
 
 def read_zmatrix(path1, path2):

@@ -9,10 +9,14 @@ sweep's zero-reactance frequency with the crystal's motional arm, and prints:
             -20..+20 ppm crystal; benches/rneg.sp sweeps codes 0, 255 and
             a bisection for the last code at or above -20 ppm), rneg_code,
             rneg_code0_kohm, rneg_code255_kohm
-  loadcode: step_max_ppm, step_min_ppm, range_ppm, f_code0_ppm,
-            f_code255_ppm, f_code128_ppm, and at codes 0 and 255 the
-            frequency with the gm cut to its critical value (the settled
-            oscillation): f_code0_crit_ppm, f_code128_crit_ppm, f_code255_crit_ppm
+  loadcode: all 256 codes built from the Z matrices at code 0 and the
+            eight one-bit codes (zmN_cCODE.txt; see loadcode()):
+            step_max_ppm, step_min_ppm, range_ppm, compose_err_max_ppm
+            (largest difference from the floating sweeps the deck also
+            made), f_code0_ppm, f_code128_ppm, f_code255_ppm, and at codes
+            0, 128 and 255 the frequency with the gm cut to its critical
+            value (the settled oscillation): f_codeN_crit_ppm; each bit's
+            on-minus-off C and G at XIN and XOUT (bitK_dc_xin_ff, ...)
   pushing:  shift_ppm (largest spread across VDD at any code), and the spread
             at each code
 
@@ -21,6 +25,8 @@ Exits non-zero when a sweep is missing or garbled or a root is not found.
 """
 import os
 import sys
+
+import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import xomeas as xm  # noqa: E402
@@ -63,6 +69,62 @@ def check_rneg_search(codes, ppm, lo=-20.0):
                            f"but code {b + 1} was not swept below it")
 
 
+BIT_CODES = [1 << k for k in range(8)]
+CHECK_CODES = [85, 127, 170, 254]
+
+
+def loadcode(folder, direct):
+    """All 256 codes built from the Z matrices at code 0 and the one-bit
+    codes (xomeas.compose_codes), held to the floating sweeps that the deck
+    made at those codes and at CHECK_CODES."""
+    mats = {}
+    for c in [0] + BIT_CODES:
+        mats[c] = xm.read_zmatrix(os.path.join(folder, f"zm1_c{c}.txt"),
+                                  os.path.join(folder, f"zm2_c{c}.txt"))
+    f = mats[0][0]
+    for c, m in mats.items():
+        if m[0].size != f.size or not np.allclose(m[0], f, rtol=1e-12, atol=0):
+            raise xm.MeasError(f"loadcode: sweep at code {c} has other frequencies")
+    ys = xm.compose_codes(xm.y_from_z(*mats[0][1:]),
+                          [xm.y_from_z(*mats[c][1:]) for c in BIT_CODES])
+    ppm, rneg = [], []
+    for y in ys:
+        f0, r = xm.zero_reactance(f, xm.pin_z_from_y(*y))
+        ppm.append(float(xm.ppm(f0)))
+        rneg.append(r)
+    need = [0] + BIT_CODES + CHECK_CODES
+    missing = [c for c in need if (c, None) not in direct]
+    if missing:
+        raise xm.MeasError(f"loadcode: no floating sweep at codes {missing}")
+    err = max(abs(ppm[c] - direct[(c, None)][1]) for c in need)
+    with open(os.path.join(folder, "zx_table.csv"), "w") as fh:
+        fh.write("code,ppm,rneg_kohm\n")
+        for c in range(256):
+            fh.write(f"{c},{ppm[c]:.4f},{rneg[c] / 1e3:.3f}\n")
+    smax, smin, rng = xm.load_steps(ppm)
+    print(f"step_max_ppm = {smax:.4f}")
+    print(f"step_min_ppm = {smin:.4f}")
+    print(f"range_ppm = {rng:.3f}")
+    print(f"compose_err_max_ppm = {err:.4f}")
+    print(f"f_code0_ppm = {ppm[0]:.3f}")
+    print(f"f_code128_ppm = {ppm[128]:.3f}")
+    print(f"f_code255_ppm = {ppm[255]:.3f}")
+    print(f"rneg_code255_kohm = {rneg[255] / 1e3:.3f}")
+    for c in (0, 128, 255):
+        fc, s = xm.zero_reactance_critical(f, *xm.z_from_y(*ys[c]))
+        print(f"f_code{c}_crit_ppm = {xm.ppm(fc):.3f}")
+        print(f"gm_crit_ratio_code{c} = {s:.4f}")
+    # each bit's on-minus-off admittance at its pin, at mid-sweep
+    w = 2 * np.pi * f[f.size // 2]
+    y0 = xm.y_from_z(*mats[0][1:])
+    for k, c in enumerate(BIT_CODES):
+        yb = xm.y_from_z(*mats[c][1:])
+        for name, i in (("xin", 0), ("xout", 3)):
+            dy = yb[i][f.size // 2] - y0[i][f.size // 2]
+            print(f"bit{k}_dc_{name}_ff = {dy.imag / w * 1e15:.3f}")
+            print(f"bit{k}_dg_{name}_ns = {dy.real * 1e9:.4f}")
+
+
 def main(argv):
     if len(argv) != 2 or argv[1] not in ("rneg", "loadcode", "pushing"):
         print("usage: zx_post.py rneg|loadcode|pushing", file=sys.stderr)
@@ -87,22 +149,7 @@ def main(argv):
             print(f"rneg_code0_kohm = {byc[0] / 1e3:.3f}")
             print(f"rneg_code255_kohm = {byc[255] / 1e3:.3f}")
         elif what == "loadcode":
-            codes, vals = codes_at(res)
-            need_all_codes(codes)
-            ppm = [v[1] for v in vals]
-            smax, smin, rng = xm.load_steps(ppm)
-            print(f"step_max_ppm = {smax:.4f}")
-            print(f"step_min_ppm = {smin:.4f}")
-            print(f"range_ppm = {rng:.3f}")
-            print(f"f_code0_ppm = {ppm[0]:.3f}")
-            print(f"f_code128_ppm = {ppm[128]:.3f}")
-            print(f"f_code255_ppm = {ppm[255]:.3f}")
-            for c in (0, 128, 255):
-                zm = xm.read_zmatrix(os.path.join(folder, f"zm1_c{c}.txt"),
-                                     os.path.join(folder, f"zm2_c{c}.txt"))
-                fc, s = xm.zero_reactance_critical(*zm)
-                print(f"f_code{c}_crit_ppm = {xm.ppm(fc):.3f}")
-                print(f"gm_crit_ratio_code{c} = {s:.4f}")
+            loadcode(folder, res)
         else:
             vdds = sorted({v for (_, v) in res})
             codes = sorted({c for (c, _) in res})

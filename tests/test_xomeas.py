@@ -244,35 +244,57 @@ def figures(out):
     return {k.strip(): float(v) for k, v in (ln.split("=") for ln in out.splitlines() if "=" in ln)}
 
 
-def test_zx_post_loadcode_and_rneg(tmp_path):
+def write_bank_case(folder, f, c_of_code, checks=(85, 127, 170, 254)):
+    """The loadcode deck's files for a Pierce circuit whose node capacitance
+    at each code is c_of_code(code) (F, both nodes)."""
+    for code in [0] + [1 << k for k in range(8)]:
+        c = c_of_code(code)
+        write_zm(folder, code, f, pierce_zmatrix(f, c, c, 1.2e-12, 6.4e-6, 0.3e-6))
+        write_z(folder, code, f, pierce_z(f, c, c, 1.2e-12, 6.4e-6, 0.3e-6))
+    for code in checks:
+        c = c_of_code(code)
+        write_z(folder, code, f, pierce_z(f, c, c, 1.2e-12, 6.4e-6, 0.3e-6))
+
+
+def test_zx_post_loadcode_builds_the_codes(tmp_path):
     f = np.linspace(32755.0, 32785.0, 7)
-    for code in range(256):
-        c = 14e-12 + code * 50e-15
-        write_z(str(tmp_path), code, f, pierce_z(f, c, c, 1.2e-12, 6.4e-6, 0.3e-6))
-        if code in (0, 128, 255):
-            write_zm(str(tmp_path), code, f, pierce_zmatrix(f, c, c, 1.2e-12, 6.4e-6, 0.3e-6))
+    write_bank_case(str(tmp_path), f, lambda code: 14e-12 + code * 50e-15)
     r = run_post("zx_post.py", tmp_path, "loadcode")
     assert r.returncode == 0, r.stderr
     fig = figures(r.stdout)
+    # the built codes agree with direct sweeps (a linear bank composes exactly)
+    assert fig["compose_err_max_ppm"] < 0.01
+    # known answer: code 255 from the closed form at 14 pF + 255 x 50 fF
+    f255, _ = xm.zero_reactance(f, pierce_z(f, 26.75e-12, 26.75e-12, 1.2e-12, 6.4e-6, 0.3e-6))
+    assert fig["f_code255_ppm"] == pytest.approx(xm.ppm(f255), abs=0.01)
     assert fig["step_min_ppm"] > 0 and fig["step_max_ppm"] < 2
     assert fig["range_ppm"] == pytest.approx(fig["f_code0_ppm"] - fig["f_code255_ppm"], abs=1e-2)
-    # the settled (critical-gm) frequency lies below the small-signal one
+    # each bit's C: 50 fF x 2^k at each pin, G none
+    assert fig["bit0_dc_xin_ff"] == pytest.approx(50.0, rel=1e-4)
+    assert fig["bit7_dc_xout_ff"] == pytest.approx(6400.0, rel=1e-4)
+    assert abs(fig["bit7_dg_xout_ns"]) < 1e-3
+    # the settled (critical-gm) frequency lies below the small-signal one,
+    # the more so at the smallest load
     assert fig["f_code0_crit_ppm"] < fig["f_code0_ppm"]
     assert fig["f_code255_crit_ppm"] < fig["f_code255_ppm"]
-    # and the pull is largest at the smallest load
     assert (fig["f_code0_ppm"] - fig["f_code0_crit_ppm"]
             > fig["f_code255_ppm"] - fig["f_code255_crit_ppm"])
     f_ref, _ = _critical_by_brute_force(14e-12, 14e-12, 1.2e-12, 0.3e-6)
     assert fig["f_code0_crit_ppm"] == pytest.approx(xm.ppm(f_ref), abs=0.02)
-    r = run_post("zx_post.py", tmp_path, "rneg")
-    assert r.returncode == 0, r.stderr
-    fig = figures(r.stdout)
-    # Rneg falls with the load: the binding code is the highest that lies
-    # at or above -20 ppm.
-    assert fig["rneg_kohm"] < fig["rneg_code0_kohm"]
-    os.remove(tmp_path / "zm2_c255.txt")
+    os.remove(tmp_path / "zm2_c16.txt")
     assert run_post("zx_post.py", tmp_path, "loadcode").returncode != 0
-    os.remove(tmp_path / "z_c77.txt")
+
+
+def test_zx_post_loadcode_compose_error_shows(tmp_path):
+    # A check code that does not follow the bits (30 fF more than their sum
+    # at code 85) must show as a compose error of a few tenths of a ppm.
+    f = np.linspace(32755.0, 32785.0, 7)
+    write_bank_case(str(tmp_path), f, lambda code: 14e-12 + code * 50e-15 + (30e-15 if code == 85 else 0))
+    r = run_post("zx_post.py", tmp_path, "loadcode")
+    assert r.returncode == 0, r.stderr
+    err = figures(r.stdout)["compose_err_max_ppm"]
+    assert 0.15 < err < 0.4
+    os.remove(tmp_path / "z_c170.txt")
     assert run_post("zx_post.py", tmp_path, "loadcode").returncode != 0
 
 
