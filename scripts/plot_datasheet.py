@@ -1,6 +1,7 @@
 """Draws the datasheet's plots (docs/plots/*.png) from a sign-off run's
 folders: python3 scripts/plot_datasheet.py [RUN_DIR] (default
-build/signoff/sawxo, the folder of `signoff run signoff/sawxo.toml`).
+build/signoff/sawxo, the folder of `signoff run signoff/sawxo.toml`)
+[LABEL] (the run's date and commit, printed on the plots).
 
 Reads spec/loadcode/CORNER/zx_table.csv (frequency and Rneg per load code)
 and spec/osc/tt/osc_wave.txt (the whole circuit's transient). Every figure
@@ -17,7 +18,9 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import xomeas as xm  # noqa: E402
 
-CORNERS = ["tt", "ss_cold", "ff_hot"]
+# ss_cold is left out while ngspice finds no operating point of the whole
+# circuit there (signoff/pending): its sweeps read a false state.
+CORNERS = ["tt", "ff_hot"]
 
 
 def read_codes(path):
@@ -29,7 +32,9 @@ def main(argv):
     run = argv[1] if len(argv) > 1 else "build/signoff/sawxo"
     out = "docs/plots"
     os.makedirs(out, exist_ok=True)
-    src = f"schematic, `signoff run` folder {run}"
+    # second argument: the run's name for the plots (date, commit)
+    label = argv[2] if len(argv) > 2 else run
+    src = f"schematic simulation; signoff run signoff/sawxo.toml, {label}"
 
     fig, (a1, a2) = plt.subplots(1, 2, figsize=(8, 3.2))
     for c in CORNERS:
@@ -47,6 +52,7 @@ def main(argv):
     a2.set_xlabel("load code")
     a2.set_ylabel("Rneg (kOhm)")
     a2.set_title("Negative resistance, bias code 8")
+    a1.text(0.02, 0.03, "small-signal gm; ss_cold not measured", transform=a1.transAxes, fontsize=6)
     a1.legend(fontsize=7)
     fig.suptitle(src, fontsize=7)
     fig.tight_layout()

@@ -160,6 +160,26 @@ signoff/sawxo.toml BENCH --corner C --samples 0` unless said otherwise).
   into XIN (IKICK in benches/top_env.inc), which changes the solver's path
   (code 21 at tt: false without, balanced with +1 fA). The benches print
   the retries and what stayed false (rows op_state_*).
+- **No operating point of the whole circuit at ss_cold.** Symptom: `signoff
+  run` (commit fddd657): at ss_cold every whole-circuit operating point
+  fails dynamic gmin, true gmin and source stepping, and ngspice's
+  transient fallback lands at XIN ~0.03 V, XOUT at VDD (rneg, loadcode,
+  pushing, biasloop; the OTA block bench at ss_cold reads gm(0.70)/gm(0.55)
+  = 3.04 and a -99 mV stack from the same fallback; the ppf bench reads
+  alpha 0.0016). Tried on the loadcode deck at ss_cold, code 0, none
+  converging: KLU and the default solver, gmin 1e-15, gminfactor 3 and 100,
+  pivrel 0.5, nodesets on XIN, XOUT, the RFB's, the OTA's and the banks'
+  inner nodes, a 1 GOhm helper between XIN and XOUT, ideal 100 GOhm gate
+  holds in the RFB, each of the squarer, level shifter, DAC or banks taken
+  out. Converged (XIN = XOUT = 0.350 V): every cap_cmim replaced by an ideal
+  C together with the nodesets, gmin 1e-15 and KLU; ideal C on the RFB,
+  OTA, squarer or bank capacitors alone was not enough. Cause (partly
+  understood): at 0 C the RFB's gate holds and the banks' off plates are
+  held at fA, against the 55 mOhm (18 S) series resistor inside each
+  cap_cmim; the Newton steps at those nodes lose their currents in the
+  rounding. Open: listed in signoff/pending under each row it voids at
+  ss_cold. The osc bench's transient at ss_cold does start and meets its
+  rows.
 - **The critical-gm frequency was misread with an output conductance.**
   Symptom: a first finder scaled the real part of the pin impedance (C0
   taken out) by gm_crit/gm; its test with go = 0.3 uS read 42.0 ppm where
