@@ -32,7 +32,66 @@ feedback). An 8-bit load bank on each crystal pin trims the frequency; a
 
 ## Results
 
-RESULTS_TABLE
+From `.ci/run` (`signoff run signoff/sawxo.toml`) on a clean clone of commit
+d3eaea2, 2026-12-25: verdict SIGNOFF OPEN (not signed off). Every figure is a
+schematic simulation; no layout is drawn yet. The table is the run's
+build/signoff/sawxo/spec/table.md as printed. A row with a corner that gave
+no value reads "not measured"; its figures at the other corners, and why,
+are in signoff/pending (at ss_cold ngspice finds no operating point of the
+whole circuit; see docs/design-notes.md). docs/datasheet.md has the
+per-corner figures and plots.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Negative resistance at the crystal pins (5 x 40 kOhm), nominal bias code, worst of the load codes that trim a -20 to +20 ppm crystal to 32768 Hz | at least 200 |  | kOhm |  |  |  | not measured |
+| Negative resistance with device mismatch, nominal bias code, worst of the load codes that trim a -20 to +20 ppm crystal | at least 200 | 288.52 | kOhm | tt sample 2 | 288.52 | 370.12 | met on the schematic |
+| Supply current from VDD and VDDH together (reference included), oscillating, 0.60 V, 27 C | at most 1.5 | 0.85365 | uA | tt | 0.85365 | 0.85365 | met on the schematic |
+| Largest frequency step between neighbouring load codes | at most 2 |  | ppm |  |  |  | not measured |
+| Smallest frequency step between neighbouring load codes, counted positive when a higher code lowers the frequency | at least 0 |  | ppm |  |  |  | not measured |
+| Monotonic load codes with capacitor and switch mismatch | at least 0 |  | ppm |  |  |  | not measured |
+| Frequency range from the lowest to the highest load code | at least 40 |  | ppm |  |  |  | not measured |
+| Frequency shift across VDD 0.55 to 0.70 V | at most 5 | 7.0132 | ppm | ss_cold | 4.4153 | 7.0132 | missed on the schematic |
+| Duty cycle at the 1.2 V output, squarer driven at the minimum oscillation amplitude | at least 45, at most 55 | 47.829 | % | ss_cold | 47.829 | 50.41 | met on the schematic |
+| Duty cycle with device mismatch | at least 45, at most 55 | 48.706 | % | tt sample 4 | 48.706 | 50.327 | met on the schematic |
+| Frequency error after the load-code search, crystals from -20 to +20 ppm (model with the logic) | at most 3 |  | ppm |  |  |  | not measured |
+| Real-number model against transistors, worst load code | at most 1 |  | ppm |  |  |  | not measured |
+| Period jitter, an estimate from .noise | no limit | 4833.8 | ps | tt | 106.57 | 4833.8 | measured on the schematic (stretch) |
+| Whole circuit, 200 cycles from near the model's amplitude: envelope of the last 20 cycles over the first 20 | at least 1 |  |  |  |  |  | not measured |
+| Whole circuit: one 1.2 V output cycle per crystal cycle (100 output periods over 100 crystal periods) | at least 0.999, at most 1.001 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Whole circuit: one 1.2 V output cycle per crystal cycle, at every corner | at least 0.999, at most 1.001 |  |  |  |  |  | not measured |
+| Cross-coupled pair: its negative conductance over its nodes' positive conductance, the square root of the loop gain broken at one gate (1 latches) | at most 0.8 | 0.58725 |  | tt | 0.0016046 | 0.58725 | met on the schematic |
+| Cross-coupled pair alpha with device mismatch | at most 0.8 | 0.63453 |  | tt sample 8 | 0.55019 | 0.63453 | met on the schematic |
+| Phase margin of the OTA's DC bias loop through the feedback pseudo-resistor | at least 45 |  | deg |  |  |  | not measured |
+| Self-biased squarer: crystal cycles from supply-on until the 1.2 V output follows every cycle | at most 100 | 48 | cycles | ss_cold | 3 | 48 | met on the schematic |
+| Self-checking bench of the load-code search: failed checks | at most 0 |  |  |  |  |  | not measured |
+| Outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| Routing and DRC violations of the search logic's layout | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| OTA transconductance XIN to XOUT at 32.768 kHz (architecture: >= 5.0 uS at ff_hot; 4.6 uS binds the rneg row) | at least 5 | 5.3257 | uS | ff_hot | 5.3257 | 9.897 | met on the schematic |
+| OTA transconductance phase at 32.768 kHz (design review R4) | at least -1, at most 1 | -0.5537 | deg | tt | -0.5537 | -0.12374 | met on the schematic |
+| OTA output conductance at XOUT (design review R4) | at most 0.3 | 0.14542 | uS | ss_cold | 0.11083 | 0.14542 | met on the schematic |
+| gm at VDD 0.70 V over gm at 0.55 V, at each corner's process and temperature (design review R3) | at least 0.97, at most 1.03 | 3.0429 |  | ss_cold | 1.0022 | 3.0429 | missed on the schematic |
+| OTA current with its bias mirror, from VDD | at most 850 | 695.02 | nA | tt | 695.02 | 695.02 | met on the schematic |
+| Least saturation slack over the OTA's stacks (design review R8) | at least 30 | -98.803 | mV | ss_cold | -98.803 | 82.511 | missed on the schematic |
+| Smallest IBIAS step over the 16 bias codes | at least 0 | 4.1203 | nA | ss_cold | 4.1203 | 4.4854 | met on the schematic |
+| Largest capacitance an off bit leaves, LSB/4 (design review R2) | at most 12 | 4.6607 | fF | ff_hot | 4.6337 | 4.6607 | met on the schematic |
+| Load bank leakage at code 0 and 255 | at most 10 | 0.78628 | nA | ff_hot | 0.0047012 | 0.78628 | met on the schematic |
+| Squarer current from VDD at the minimum amplitude | at most 150 | 54.377 | nA | tt | 54.377 | 54.377 | met on the schematic |
+| Level shifter's average current from VDDH (design review R6) | at most 75 | 85.139 | nA | ff_hot | 24.357 | 85.139 | missed on the schematic |
+| XIN amplitude in the osc bench, above the squarer's design floor A_min | at least 50 |  | mV |  |  |  | not measured |
+| Frequency at code 0 with the gm cut to its critical value (the settled oscillation): the bank must still reach a -20 ppm crystal (second review S1) | at least 20 |  | ppm |  |  |  | not measured |
+| Frequency at code 255 with the gm cut to its critical value: the bank must still reach a +20 ppm crystal (second review S1) | at most -20 |  | ppm |  |  |  | not measured |
+| Current from VDD and VDDH at the settled amplitude, code 128 (second review S3) | at most 1.5 | 1.1469 | uA | tt | 1.1469 | 1.1469 | met on the schematic |
+| The settled amplitude lies inside the bracketed range of start amplitudes (both a growing and a decaying trial seen) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| \|XIN - XOUT\| at the osc bench's operating point: a false convergence of the operating point shows as tens to hundreds of mV | at most 50 |  | mV |  |  |  | not measured |
+| Worst \|XIN - XOUT\| over the oscsettle bench's six operating points | at most 50 | 0.22432 | mV | tt | 0.22432 | 0.22432 | met on the schematic |
+| Load-code sweeps whose operating point still read as loss after the retries (false convergence of the operating point) | at most 0 |  |  |  |  |  | not measured |
+| Pushing sweeps whose operating point still read as loss after the retries | at most 0 | 12 |  | ss_cold | 0 | 12 | missed on the schematic |
+| Largest difference between the codes built from the one-bit Z matrices and the whole circuit swept directly at 13 codes (loadcode bench) | at most 0.05 |  | ppm |  |  |  | not measured |
+| PPF loop gain alpha not below the architecture's 0.5-0.6 window (with margin): a collapsed alpha means a lost cross-coupled pair or a false operating point | at least 0.45 | 0.0016046 |  | ss_cold | 0.0016046 | 0.58725 | missed on the schematic |
+| Rneg search sweeps whose operating point still read as loss after the retries | at most 0 |  |  |  |  |  | not measured |
+| Rneg search sweeps with mismatch whose operating point still read as loss after the retries | at most 0 | 6 |  | tt sample 8 | 0 | 6 | missed on the schematic |
 
 ## Commands
 
@@ -65,4 +124,4 @@ signoff/pending, which CI prints.
 | scripts/ | the project's measurements (zero-reactance point, envelope, clock ratio, squarer start-up) run after the decks, and the bank generator |
 | signoff/ | `sawxo.toml` (benches, cells, own rows, faults), the copied locked limits, `pending` |
 | tests/ | tests of the measurements (pytest), test cases, planted faults |
-| docs/ | datasheet, design notes, review table |
+| docs/ | datasheet (docs/datasheet.md, plots in docs/plots/ from scripts/plot_datasheet.py), design notes, review table |

@@ -180,6 +180,19 @@ signoff/sawxo.toml BENCH --corner C --samples 0` unless said otherwise).
   rounding. Open: listed in signoff/pending under each row it voids at
   ss_cold. The osc bench's transient at ss_cold does start and meets its
   rows.
+- **The load-code bench took CI past 30 minutes.** Symptom: `signoff run`
+  took 33.5 minutes (commit fddd657): the loadcode bench swept all 256
+  codes of the whole circuit, 7 minutes alone and 15-20 under load, at 3
+  corners and 8 mismatch samples; each code's operating point takes ~1,900
+  Newton iterations (dynamic gmin stepping). Cause: one operating point a
+  code. Fix: each bank bit is a shunt branch at its pin whose operating point
+  follows its own code line alone, so the Y matrix at any code is Y(0) plus
+  the sum of its bits' Y(2^k) - Y(0): the deck measures the two-port at code
+  0 and the eight one-bit codes and sweeps 4 more codes directly as a check
+  (compose_err_max_ppm 0.0005 ppm at tt, row load_compose), 31 operating
+  points in place of 256: 48 s alone at tt, the same steps and critical-gm
+  figures as the 256-code sweep to 0.001 ppm; the rneg bench bisects for its
+  binding code in 10 sweeps. CI: 18.8 minutes.
 - **The critical-gm frequency was misread with an output conductance.**
   Symptom: a first finder scaled the real part of the pin impedance (C0
   taken out) by gm_crit/gm; its test with go = 0.3 uS read 42.0 ppm where
