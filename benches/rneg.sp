@@ -35,7 +35,6 @@ let lo = 0
 let hi = 255
 let code = 0
 let ppm = 0
-let ppm0 = 0
 let step = 0
 * step 0: code 0; step 1: code 255; then bisection of [lo, hi]
 while step < 11

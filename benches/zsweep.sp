@@ -1,13 +1,19 @@
-zsweep: impedance at the crystal pins for every load code, bias code 8
+zsweep: impedance at the crystal pins for all 256 load codes, bias code 8
 * Bench loadcode (scripts/zx_post.py loadcode); the rneg bench
-* (benches/rneg.sp) sweeps the same way at the codes it needs. The crystal's motional arm is left out; a
-* 1 A AC current between XOUT and XIN gives Z = V(XIN) - V(XOUT) of the whole
-* sustaining circuit (OTA, RFB, both banks, squarer input, C0, pin parasitics).
-* Each code: 9 points from 32764 to 32776 Hz (-122 to +244 ppm); the post
-* script fits Z and finds the zero of Im(Z_motional + Z).
-* At codes 0, 128 and 255 the two-port's Z matrix too (1 A into XIN, then
-* into XOUT, both to ground), from which zx_post.py finds the frequency with
-* the gm cut to its critical value, where the oscillation settles.
+* (benches/rneg.sp) sweeps the same way at the codes it needs. The
+* crystal's motional arm is left out. Each sweep: 9 points from 32764 to
+* 32776 Hz (-122 to +244 ppm) of the whole sustaining circuit (OTA, RFB,
+* both banks, squarer input, C0, pin parasitics).
+* Codes 0 and 1, 2, 4 ... 128 (each bit alone): the floating Z (1 A between
+* XOUT and XIN) and the two-port's Z matrix (1 A into XIN, then into XOUT,
+* both to ground). Each bit is a shunt branch at its pin whose operating
+* point follows its own code line alone (the banks meet the rest through
+* capacitors), so the Y matrix at any code is Y(0) plus the sum of
+* Y(2^k) - Y(0) over its bits; scripts/zx_post.py builds the 256 codes so,
+* finds each zero of Im(Z_motional + Z), and the frequency at codes 0, 128
+* and 255 with the gm cut to its critical value. Codes 85, 127, 170 and 254:
+* the floating Z alone, to which the built codes are held
+* (compose_err_max_ppm). 31 operating points in place of 256.
 .include xtal.inc
 .include top_env.inc
 .include ../circuits/sawxo_top.sp

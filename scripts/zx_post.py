@@ -46,12 +46,6 @@ def codes_at(res, vdd=None):
     return codes, [res[(c, vdd)] for c in codes]
 
 
-def need_all_codes(codes):
-    if codes != list(range(256)):
-        missing = sorted(set(range(256)) - set(codes))
-        raise xm.MeasError(f"sweeps missing for {len(missing)} codes, first {missing[:5]}")
-
-
 def check_rneg_search(codes, ppm, lo=-20.0):
     """The rneg deck sweeps codes 0 and 255 and bisects for the last code at
     or above lo ppm. Fails unless both ends are there and that code is 255
@@ -77,16 +71,17 @@ def loadcode(folder, direct):
     """All 256 codes built from the Z matrices at code 0 and the one-bit
     codes (xomeas.compose_codes), held to the floating sweeps that the deck
     made at those codes and at CHECK_CODES."""
-    mats = {}
+    ymat = {}
+    f = None
     for c in [0] + BIT_CODES:
-        mats[c] = xm.read_zmatrix(os.path.join(folder, f"zm1_c{c}.txt"),
-                                  os.path.join(folder, f"zm2_c{c}.txt"))
-    f = mats[0][0]
-    for c, m in mats.items():
-        if m[0].size != f.size or not np.allclose(m[0], f, rtol=1e-12, atol=0):
+        fc, *z = xm.read_zmatrix(os.path.join(folder, f"zm1_c{c}.txt"),
+                                 os.path.join(folder, f"zm2_c{c}.txt"))
+        if f is None:
+            f = fc
+        elif fc.size != f.size or not np.allclose(fc, f, rtol=1e-12, atol=0):
             raise xm.MeasError(f"loadcode: sweep at code {c} has other frequencies")
-    ys = xm.compose_codes(xm.y_from_z(*mats[0][1:]),
-                          [xm.y_from_z(*mats[c][1:]) for c in BIT_CODES])
+        ymat[c] = xm.y_from_z(*z)
+    ys = xm.compose_codes(ymat[0], [ymat[c] for c in BIT_CODES])
     ppm, rneg = [], []
     for y in ys:
         f0, r = xm.zero_reactance(f, xm.pin_z_from_y(*y))
@@ -115,12 +110,11 @@ def loadcode(folder, direct):
         print(f"f_code{c}_crit_ppm = {xm.ppm(fc):.3f}")
         print(f"gm_crit_ratio_code{c} = {s:.4f}")
     # each bit's on-minus-off admittance at its pin, at mid-sweep
-    w = 2 * np.pi * f[f.size // 2]
-    y0 = xm.y_from_z(*mats[0][1:])
+    mid = f.size // 2
+    w = 2 * np.pi * f[mid]
     for k, c in enumerate(BIT_CODES):
-        yb = xm.y_from_z(*mats[c][1:])
         for name, i in (("xin", 0), ("xout", 3)):
-            dy = yb[i][f.size // 2] - y0[i][f.size // 2]
+            dy = ymat[c][i][mid] - ymat[0][i][mid]
             print(f"bit{k}_dc_{name}_ff = {dy.imag / w * 1e15:.3f}")
             print(f"bit{k}_dg_{name}_ns = {dy.real * 1e9:.4f}")
 
@@ -133,6 +127,10 @@ def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         res = solve_all(xm.zfiles(folder))
+        if what == "loadcode":
+            # writes its own table of the 256 built codes
+            loadcode(folder, res)
+            return 0
         with open(os.path.join(folder, "zx_table.csv"), "w") as fh:
             fh.write("code,vdd_mv,f_hz,ppm,rneg_kohm\n")
             for (c, v), (f0, p, r) in sorted(res.items(), key=lambda kv: (kv[0][0], kv[0][1] or 0)):
@@ -148,8 +146,6 @@ def main(argv):
             print(f"rneg_code = {codes[k]}")
             print(f"rneg_code0_kohm = {byc[0] / 1e3:.3f}")
             print(f"rneg_code255_kohm = {byc[255] / 1e3:.3f}")
-        elif what == "loadcode":
-            loadcode(folder, res)
         else:
             vdds = sorted({v for (_, v) in res})
             codes = sorted({c for (c, _) in res})

@@ -180,6 +180,23 @@ signoff/sawxo.toml BENCH --corner C --samples 0` unless said otherwise).
   rounding. Open: listed in signoff/pending under each row it voids at
   ss_cold. The osc bench's transient at ss_cold does start and meets its
   rows.
+- **The osc bench stops at ff_hot.** Symptom: `signoff run` (commits
+  fa9c2cd and d3eaea2): at ff_hot the 200-cycle transient stops at 2.31 ms
+  with "timestep too small" at node vdd. Cause: not found yet. Open: rows
+  startup, function, amplitude and op_state_osc in signoff/pending.
+- **The whole circuit's gm moves with VDD, the OTA bench's does not.**
+  Symptom: pushing 5.59 ppm at tt (limit 5) while the OTA bench reads
+  gm(0.70 V)/gm(0.55 V) = 1.002. The whole circuit's Rneg at code 0 rises
+  5.5 % from 0.55 to 0.70 V. With the blocks' supplies split by 0 V sources
+  (operating point at tt, code 128), the OTA draws 4.4 % more there, the
+  squarer 100 to 432 nA and the level shifter 41 to 209 nA at their trip
+  points (no oscillation). Cause: not settled; the DAC's own 1.8 % is part
+  of it. Open: row pushing in signoff/pending.
+- **False operating points under mismatch.** Symptom: `signoff run`: 6 of
+  8 loadcode mismatch samples and 6 of 10 rneg samples at tt keep false
+  sweeps after four kicks (sample 1, code 0: XIN 0.07 V, 86 pA unbalanced at
+  XIN, for kicks from 1 fA to 1 pA). Open: rows load_monotonic_mismatch and
+  op_state_rneg_mismatch in signoff/pending.
 - **The load-code bench took CI past 30 minutes.** Symptom: `signoff run`
   took 33.5 minutes (commit fddd657): the loadcode bench swept all 256
   codes of the whole circuit, 7 minutes alone and 15-20 under load, at 3
