@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 PYTHON  ?= python3
 CFG     := signoff/sawxo.toml
 
-.PHONY: all build sim pytest signoff test clean plots
+.PHONY: all build sim pytest signoff test clean plots layout
 
 all: build
 
@@ -13,7 +13,7 @@ all: build
 # makes it again in build/gen/, and signoff's rebuilt check compares the two.
 build:
 	@mkdir -p build/gen
-	$(PYTHON) scripts/gen_load_bank.py 0.15 0.4 build/gen/sawxo_load_bank.sp
+	$(PYTHON) scripts/gen_load_bank.py build/gen/sawxo_load_bank.sp
 
 # The whole circuit at the typical corner: 200 crystal cycles; prints the
 # frequency (f_tran_ppm), XIN amplitude (ain_mv), supply current (idd_ua),
@@ -36,3 +36,10 @@ clean:
 # The datasheet's plots from the last `make signoff` (needs matplotlib)
 plots:
 	$(PYTHON) scripts/plot_datasheet.py build/signoff/sawxo
+
+# The OTA's layout, drawn from circuits/sawxo_ota.sp by a klayout.db script
+# (KLayout's own Python); GDS under build/ only. Signed off by
+# `signoff run signoff/sawxo_ota.toml`.
+layout:
+	@mkdir -p build/gds
+	klayout -zz -r layout/sawxo_ota.py -rd out=build/gds/sawxo_ota.gds

@@ -17,7 +17,14 @@ RVH VH 0 1Meg
 VPB PB 0 {vpad}
 RB PB PAD 1T
 IAC 0 PAD DC 0 AC 1
-XBANK PAD L0 L1 L2 L3 L4 L5 L6 L7 VDD 0 sawxo_load_bank
+* IBIAS: the OTA's bias net, fixture: a copy of the OTA's M0 diode (2 x 1u/2u)
+* carrying the DAC's 50 nA (bench sink with 1 GOhm, as in the OTA bench), on
+* its own supply so that the bank's leakage is read from VDD alone
+VDDF VDDF 0 {vdd}
+XMB0 IBIAS IBIAS VDDF VDDF sg13_lv_pmos w=2u l=2u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+IB IBIAS 0 50n
+RIB IBIAS 0 1G
+XBANK PAD L0 L1 L2 L3 L4 L5 L6 L7 IBIAS VDD 0 sawxo_load_bank
 VL0 L0S 0 0
 RL0 L0S L0 1k
 VL1 L1S 0 0

@@ -22,11 +22,6 @@ VT RT 0 0 ac 1
 XSH XIN XOUT xtal_shunt
 CL1 XIN 0 16.4p
 CL2 XOUT 0 16.4p
-* nodesets: the RFB gate nodes (held at fA through TOhm at ss_cold) sit about
-* VDD - 0.37 V
-.nodeset v(xin)={vdd-0.2} v(xout)={vdd-0.2} v(rb)={vdd-0.2} v(xota.a)=0.25 v(xota.b)=0.25 v(xota.pd)={vdd-0.35}
-+ v(xrfb.vgr)={vdd-0.39} v(xrfb.g1)={vdd-0.37} v(xrfb.g2)={vdd-0.37}
-+ v(xrfb.h1)={vdd-0.38} v(xrfb.h2)={vdd-0.38} v(xrfb.mid)={vdd-0.2}
 .control
 set numdgt=6
 op

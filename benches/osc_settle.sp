@@ -12,9 +12,8 @@ oscsettle: supply current at the settled amplitude, bias code 8, load code 128
 * the motional current's peak-to-peak over cycles 50-60 above that over
 * cycles 20-30 (the first 20 let the nodes and the XOUT level settle) means
 * the start lies below the settled amplitude. Five geometric bisections of
-* 100..800 mV narrow a factor of 8 to 8^(1/32) = 1.067. (The amplitude is
-* not regulated yet: XOUT clips at the rails and XIN settles near 0.4 V
-* peak at tt.) The bracket must
+* 50..400 mV narrow a factor of 8 to 8^(1/32) = 1.067 (the amplitude
+* limiter sawxo_alim designs the amplitude to 100-250 mV). The bracket must
 * have seen both a growing and a decaying run (bracket_found = 1), else the
 * settled amplitude lies outside it and the row fails.
 * Each run's operating point is checked: |XIN - XOUT| at t = 0 (the RFB
@@ -26,14 +25,9 @@ oscsettle: supply current at the settled amplitude, bias code 8, load code 128
 .include xtal.inc
 .include top_env.inc
 .include ../circuits/sawxo_top.sp
-* False operating points (design notes): ngspice at times stops at a false
-* convergence of the whole circuit (XIN near 0 V, XOUT at VDD, nA of
-* unbalanced current at XIN). KLU makes it rarer; where a run's operating
-* point has |XIN - XOUT| > 50 mV it is redone with IKICK at +1, -1, +2,
-* -2 fA (a trial in full, the final run after a 0.3 us check); op_retries
-* counts the redone runs.
-.options klu
-.param a_set = 0.1
+* Operating points: no kick or retry (design review L1), reached by
+* continuation in the supply; op_offset_max_mv shows a false convergence.
+.param a_set = 0.2
 .param c_node = 17.9p
 .param i_start = {a_set*2*3.14159265*32768*c_node}
 XM XIN XOUT xtal_motional ppm=0 i0={i_start}
@@ -42,30 +36,27 @@ XM XIN XOUT xtal_motional ppm=0 i0={i_start}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-let lo = 0.1
-let hi = 0.8
+* operating point by continuation in the supply: a DC sweep of VDD from
+* 0.3 V (each step starts from the last solution), its end point written
+* by wrnodev and sourced back as .nodeset lines (benches/seed_op.sh)
+let vend = @vvdd[dc]
+dc vvdd 0.3 $&vend 0.01
+wrnodev dcsol.txt
+shell sh $ROOT/benches/seed_op.sh run.sp dcsol.txt seeded.sp
+source seeded.sp
+destroy all
+let lo = 0.05
+let hi = 0.4
 let ngrow = 0
 let ndecay = 0
 let offmax = 0
-let nretry = 0
-let kk = 0
-let kick = 0
 let k = 0
 while k < 5
   let a = sqrt(lo*hi)
   alterparam a_set = $&a
   reset
   save @l.xm.lm[i] xin xout
-  let kk = 0
   tran 0.15u 1.83105m 0 0.15u
-  while abs(v(xin)[0] - v(xout)[0]) gt 0.05 & kk lt 4
-    let kk = kk + 1
-    let kick = (2*(kk - 2*floor(kk/2)) - 1)*floor((kk + 1)/2)*1e-15
-    alter ikick dc = kick
-    destroy all
-    tran 0.15u 1.83105m 0 0.15u
-  end
-  let nretry = nretry + kk
   let ix = @l.xm.lm[i]
   let off = abs(v(xin)[0] - v(xout)[0])*1000
   if off > offmax
@@ -93,18 +84,6 @@ echo "bracket_found = $&bracket"
 alterparam a_set = $&a
 reset
 save @l.xm.lm[i] xin xout clk_out vddh vvdd#branch vvddh#branch
-let kk = 0
-tran 0.15u 0.3u 0 0.15u
-while abs(v(xin)[0] - v(xout)[0]) gt 0.05 & kk lt 4
-  let kk = kk + 1
-  let kick = (2*(kk - 2*floor(kk/2)) - 1)*floor((kk + 1)/2)*1e-15
-  alter ikick dc = kick
-  destroy all
-  tran 0.15u 0.3u 0 0.15u
-end
-let nretry = nretry + kk
-echo "op_retries = $&nretry"
-destroy all
 tran 0.15u 3.66211m 0 0.15u
 let ix = @l.xm.lm[i]
 let clk = v(clk_out)

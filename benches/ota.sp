@@ -43,22 +43,20 @@ CB1 XIN XA 1
 VA XA 0 0 ac 1
 CB2 XOUT XB 1
 VB XB 0 0 ac 0
-* RFB test instance: pins at V(XIN) +/- VDF/2 (B sources do not load XIN)
+* RFB test instance: pins at the XIN level VLEV +/- VDF/2 through linear
+* controlled sources (VLEV is set to the operating point's V(XIN) in the
+* control block; the test instance does not load XIN)
 VDF DF 0 DC 0 SIN(0 0 32768)
-BRX RXS 0 V=V(XIN)+V(DF)/2
-BRY RY 0 V=V(XIN)-V(DF)/2
+VLEV LEV 0 DC {vdd-0.2}
+ERX RXS LEV DF 0 0.5
+ERY RY LEV DF 0 -0.5
 VRX RXS RX 0
 XRT RX RY IBIAS VDD 0 sawxo_rfb
-* nodesets: the RFB gate nodes (held at fA through TOhm at ss_cold) sit about
-* VDD - 0.37 V
-.nodeset v(xin)={vdd-0.2} v(xout)={vdd-0.2} v(xoutp)={vdd-0.2}
-+ v(xota.a)=0.25 v(xota.b)=0.25 v(xota.pd)={vdd-0.35}
-+ v(xrfb.vgr)={vdd-0.39} v(xrfb.g1)={vdd-0.37} v(xrfb.g2)={vdd-0.37}
-+ v(xrfb.h1)={vdd-0.38} v(xrfb.h2)={vdd-0.38} v(xrfb.mid)={vdd-0.2}
-+ v(xrt.vgr)={vdd-0.39} v(xrt.g1)={vdd-0.37} v(xrt.g2)={vdd-0.37}
-+ v(xrt.h1)={vdd-0.38} v(xrt.h2)={vdd-0.38} v(xrt.mid)={vdd-0.2}
 .control
 set numdgt=6
+op
+let tmp = v(xin)
+alter vlev dc = tmp
 op
 let vddv = v(vdd)
 let xin_v = v(xin)

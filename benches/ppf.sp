@@ -28,7 +28,6 @@ CB1 XIN 0 1
 CB2 XOUT 0 1
 IJA 0 xota.a dc 0 ac 0
 IJB 0 xota.b dc 0 ac 0
-.nodeset v(xin)={vdd-0.2} v(xout)={vdd-0.2} v(xota.a)=0.25 v(xota.b)=0.25 v(xota.pd)={vdd-0.35}
 .control
 set numdgt=6
 op

@@ -12,22 +12,29 @@ rneg: negative resistance at the worst load code that trims a -20..+20 ppm cryst
 .include xtal.inc
 .include top_env.inc
 .include ../circuits/sawxo_top.sp
-* False operating points (design notes): ngspice at times stops at a false
-* convergence of the whole circuit (XIN near 0 V, XOUT at VDD, nA of
-* unbalanced current at XIN), which reads as loss. KLU makes it rarer; where
-* Re Z at mid-sweep still reads as loss, the sweep is redone with IKICK at
-* +1, -1, +2, -2 fA; op_retries counts the redone sweeps and op_false_sweeps
-* those that still read as loss.
-.options klu
+* Operating point: no kick or retry (design review L1: every node is held
+* by a bias-defined element), reached by continuation in the supply (in the
+* control block); op_false_sweeps counts the
+* sweeps whose Re Z at mid-sweep reads as loss, the sign of a false
+* convergence (XIN near 0 V, XOUT at a rail).
 IAC XOUT XIN dc 0 ac 1
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-let nretry = 0
+* operating point by continuation in the supply: a DC sweep of VDD from
+* 0.3 V (each step starts from the last solution), its end point written
+* by wrnodev and sourced back as .nodeset lines (benches/seed_op.sh)
+let vend = @vvdd[dc]
+dc vvdd 0.3 $&vend 0.01
+wrnodev dcsol.txt
+shell sh $ROOT/benches/seed_op.sh run.sp dcsol.txt seeded.sp
+source seeded.sp
+op
+let oo = abs(v(xin) - v(xout))*1000
+echo "op_offset_mv = $&oo"
+destroy all
 let nfalse = 0
-let kk = 0
-let kick = 0
 let vh = @vvddh[dc]
 let lm = 9438.89
 let cm = 2.5e-15
@@ -56,16 +63,6 @@ while step < 11
     let k = k + 1
   end
   ac lin 9 32764 32776
-  let kk = 0
-  while real(v(xin)[4] - v(xout)[4]) gt 0 & kk lt 4
-    let kk = kk + 1
-    let kick = (2*(kk - 2*floor(kk/2)) - 1)*floor((kk + 1)/2)*1e-15
-    alter ikick dc = kick
-    destroy all
-    ac lin 9 32764 32776
-  end
-  alter ikick dc = 0
-  let nretry = nretry + kk
   let nfalse = nfalse + (real(v(xin)[4] - v(xout)[4]) gt 0)
   let zre = real(v(xin)-v(xout))
   let zim = imag(v(xin)-v(xout))
@@ -102,7 +99,6 @@ while step < 11
   destroy all
   let step = step + 1
 end
-echo "op_retries = $&nretry"
 echo "op_false_sweeps = $&nfalse"
 .endc
 .end

@@ -1,15 +1,22 @@
 * Bench surroundings of sawxo_top, shared by the whole-circuit benches.
-* Supplies with 1 ohm of source resistance; IREF sourced from the VDD source
+* Ideal supplies (a 1 ohm source resistance made VDD a stiff node on which the
+* trapezoidal transient and the operating point both failed at ss_cold, design
+* notes); IREF sourced from the VDD source
 * (so the supply current counts it) with 1 GOhm of source impedance; code
 * lines at VDDH levels through 1 kOhm. bias_code and load_code set the pins.
 .param bias_code = 8
+* pon: 1 in every bench; the poweron bench sets 0, and then every source
+* below ramps from 0 V (0 A) to its value in the first 10 us of a transient
+* (the code lines are gate inputs and stay at their levels)
+.param pon = 1
 .param load_code = 128
-VVDD VDDS 0 {vdd}
-RVDD VDDS VDD 1
-VVDDH VDDHS 0 {vddh}
-RVDDH VDDHS VDDH 1
-IIREF VDD IREF 50n
+VVDD VDD 0 dc {vdd} pwl(0 {pon*vdd} 10u {vdd})
+VVDDH VDDH 0 dc {vddh} pwl(0 {pon*vddh} 10u {vddh})
+IIREF VDD IREF dc 50n pwl(0 {pon*50n} 10u 50n)
 RIREF VDD IREF 1G
+* IREF pin: pad and wire to the reference source (stated estimate); without it
+* the trapezoidal transient stalled on the DAC's diode node at ff_hot
+CIREF IREF 0 1p
 VB0 B0S 0 {vddh*(floor(bias_code/1)-2*floor(bias_code/2))}
 VB1 B1S 0 {vddh*(floor(bias_code/2)-2*floor(bias_code/4))}
 VB2 B2S 0 {vddh*(floor(bias_code/4)-2*floor(bias_code/8))}
@@ -36,10 +43,6 @@ RL6 L6S LOAD6 1k
 RL7 L7S LOAD7 1k
 XDUT XIN XOUT CLK_OUT IREF BIAS0 BIAS1 BIAS2 BIAS3 LOAD0 LOAD1 LOAD2 LOAD3
 + LOAD4 LOAD5 LOAD6 LOAD7 VDD VDDH 0 sawxo_top
-* IKICK: 0 A, except when a deck retries a false operating point (design
-* notes): a kick of 1-2 fA into XIN changes the solver's path and moves the
-* true DC solution by microvolts (fA through the GOhm RFB).
-IKICK 0 XIN dc 0
 * CLK_OUT: a digital input and its wire (stated estimate)
 CCLK CLK_OUT 0 20f
 * C0 and the pin parasitics of the crystal and board

@@ -24,13 +24,14 @@ CPIN2 XOUT 0 1.5p
 * Motional arm for transients. ppm: crystal offset from nominal.
 * i0: motional current at t = 0 (A). ISTART, in parallel with Lm, carries i0
 * in the operating point, where Lm is a short, so i0 circulates through Lm;
-* it drops to zero at t = 1 ps and Lm keeps the current. Cm starts
+* it ramps to zero over the first 10 ns (a 1 ps step stalled some transients
+* at their first step) and Lm keeps the current. Cm starts
 * discharged: the arm starts at a current peak, so the current's integral
 * onto the pins has no mean (a start at a Cm voltage peak would leave about
 * one amplitude of DC offset on the pins).
 .subckt xtal_motional XIN XOUT params: ppm=0 i0=0
 RM XIN M1 {xtal_rm}
 LM M1 M2 {xtal_lm/((1+ppm*1e-6)*(1+ppm*1e-6))}
-ISTART M1 M2 PWL(0 {i0} 1p 0)
+ISTART M1 M2 PWL(0 {i0} 10n 0)
 CM M2 XOUT {xtal_cm}
 .ends xtal_motional

@@ -17,14 +17,11 @@ zsweep: impedance at the crystal pins for all 256 load codes, bias code 8
 .include xtal.inc
 .include top_env.inc
 .include ../circuits/sawxo_top.sp
-* False operating points (design notes): ngspice at times stops at a false
-* convergence of the whole circuit (XIN near 0 V, XOUT at VDD, nA of
-* unbalanced current at XIN), which reads as loss. KLU makes it rarer; where
-* Re Z at mid-sweep still reads as loss, the sweep is redone with IKICK at
-* +1, -1, +2, -2 fA; op_retries counts the redone sweeps and op_false_sweeps
-* those that still read as loss. The Z-matrix sweeps of a code keep the
-* kick that its floating sweep needed.
-.options klu
+* Operating point: no kick or retry (design review L1: every node is held
+* by a bias-defined element), reached by continuation in the supply (in the
+* control block); op_false_sweeps counts the
+* sweeps whose Re Z at mid-sweep reads as loss, the sign of a false
+* convergence (XIN near 0 V, XOUT at a rail).
 IAC XOUT XIN dc 0 ac 1
 IA1 0 XIN dc 0 ac 0
 IA2 0 XOUT dc 0 ac 0
@@ -32,10 +29,16 @@ IA2 0 XOUT dc 0 ac 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-let nretry = 0
+* operating point by continuation in the supply: a DC sweep of VDD from
+* 0.3 V (each step starts from the last solution), its end point written
+* by wrnodev and sourced back as .nodeset lines (benches/seed_op.sh)
+let vend = @vvdd[dc]
+dc vvdd 0.3 $&vend 0.01
+wrnodev dcsol.txt
+shell sh $ROOT/benches/seed_op.sh run.sp dcsol.txt seeded.sp
+source seeded.sp
+destroy all
 let nfalse = 0
-let kk = 0
-let kick = 0
 let vh = @vvddh[dc]
 compose clist values 0 1 2 4 8 16 32 64 128 85 127 170 254
 let n = 0
@@ -50,22 +53,12 @@ while n < 13
     let k = k + 1
   end
   ac lin 9 32764 32776
-  let kk = 0
-  while real(v(xin)[4] - v(xout)[4]) gt 0 & kk lt 4
-    let kk = kk + 1
-    let kick = (2*(kk - 2*floor(kk/2)) - 1)*floor((kk + 1)/2)*1e-15
-    alter ikick dc = kick
-    destroy all
-    ac lin 9 32764 32776
-  end
-  let nretry = nretry + kk
   let nfalse = nfalse + (real(v(xin)[4] - v(xout)[4]) gt 0)
   let zre = real(v(xin)-v(xout))
   let zim = imag(v(xin)-v(xout))
   set fname = "z_c{$&code}.txt"
   wrdata $fname zre zim
   destroy all
-  * the Z matrix keeps the kick that the floating sweep needed
   if n < 9
     alter iac acmag = 0
     alter ia1 acmag = 1
@@ -90,10 +83,8 @@ while n < 13
     alter ia2 acmag = 0
     alter iac acmag = 1
   end
-  alter ikick dc = 0
   let n = n + 1
 end
-echo "op_retries = $&nretry"
 echo "op_false_sweeps = $&nfalse"
 .endc
 .end

@@ -90,9 +90,11 @@ XM4 B B VSS VSS sg13_lv_nmos w=0.75u l=4u ng=5 ad=0.165p as=0.165p pd=3.1u ps=3.
 *   alpha = 0.59 tt and ss_cold, 0.48 ff_hot (node gds grow when hot)
 XM5 A B VSS VSS sg13_lv_nmos w=0.45u l=4u ng=3 ad=0.108p as=0.108p pd=2.04u ps=2.04u
 XM6 B A VSS VSS sg13_lv_nmos w=0.45u l=4u ng=3 ad=0.108p as=0.108p pd=2.04u ps=2.04u
-* CFF: lead capacitor XIN -> B, 8.1u x 8.1u cap_cmim (~100 fF) - cancels the lag
-*   of B's pole (gm phase -1.2 deg without it, -0.2 .. -0.5 deg with it)
-XCFF XIN B cap_cmim w=8.1u l=8.1u
+* CFF: lead capacitor XIN -> B, 11u x 11u cap_cmim (~185 fF) - cancels the lag
+*   of B's pole, including the drawn wiring's ~30-50 fF on A and B (extracted
+*   gm phase -1.67 / -1.38 / -1.07 deg at tt / ss_cold / ff_hot with the
+*   8.1u CFF of the schematic-only design, -0.51 / -0.14 / +0.20 with 11u)
+XCFF XIN B cap_cmim w=11u l=11u
 * MNB: 26 fingers = 5.2 x M4 - output sink (gain alpha side), ~0.32 uA at tt;
 *   with MPO it sets gm = Iout (gmb/ID)(1+alpha)/(1-alpha)
 XMNB XOUT B VSS VSS sg13_lv_nmos w=3.9u l=4u ng=26 ad=0.741p as=0.786p pd=13.78u ps=14.68u

@@ -13,9 +13,11 @@ XDAC IREF BIAS0 BIAS1 BIAS2 BIAS3 IBIAS VDD VSS sawxo_bias_dac
 XOTA XIN XOUT IBIAS VDD VSS sawxo_ota
 * DC feedback pseudo-resistor: sets XIN = XOUT at DC
 XRFB XIN XOUT IBIAS VDD VSS sawxo_rfb
+* amplitude limiter across the pins (antiparallel PMOS diodes)
+XALIM XIN XOUT sawxo_alim
 * load banks, one per crystal pin, same code
-XBANK1 XIN LOAD0 LOAD1 LOAD2 LOAD3 LOAD4 LOAD5 LOAD6 LOAD7 VDD VSS sawxo_load_bank
-XBANK2 XOUT LOAD0 LOAD1 LOAD2 LOAD3 LOAD4 LOAD5 LOAD6 LOAD7 VDD VSS sawxo_load_bank
+XBANK1 XIN LOAD0 LOAD1 LOAD2 LOAD3 LOAD4 LOAD5 LOAD6 LOAD7 IBIAS VDD VSS sawxo_load_bank
+XBANK2 XOUT LOAD0 LOAD1 LOAD2 LOAD3 LOAD4 LOAD5 LOAD6 LOAD7 IBIAS VDD VSS sawxo_load_bank
 * clock path: squarer (AC-coupled to XIN) -> level shifter to VDDH -> CLK_OUT
 XSQ XIN SQ VDD VSS sawxo_squarer
 XLS SQ CLK_OUT VDD VDDH VSS sawxo_lshift

@@ -1,13 +1,17 @@
 """Types out circuits/sawxo_load_bank.sp: the 255 unit capacitors, switches
 and holders of the load bank, from the sizes below. Run from the project's
-root: python3 scripts/gen_load_bank.py [W_HOLDER_UM L_HOLDER_UM OUT]."""
+root: python3 scripts/gen_load_bank.py [OUT]."""
 import math
 import sys
 # switch and holder sizes per bit
 WSW = {7: 0.6, 6: 0.3, 5: 0.15, 4: 0.15, 3: 0.15, 2: 0.15, 1: 0.15, 0: 0.15}
 NST = 3
-WH, LH = float(sys.argv[1]) if len(sys.argv) > 1 else 0.15, float(sys.argv[2]) if len(sys.argv) > 2 else 0.4
-out = sys.argv[3] if len(sys.argv) > 3 else "circuits/sawxo_load_bank.sp"
+# off-plate source units per bit: the switch's leakage grows with its width
+NHU = {7: 4, 6: 2, 5: 1, 4: 1, 3: 1, 2: 1, 1: 1, 0: 1}
+# holder length per bit: bits 0 and 1 at half the unit's current (2 um), so
+# that their conductance stays well under w C_bit (LSB: 10 nS) at ff_hot
+LHB = {0: 2, 1: 2}
+out = sys.argv[1] if len(sys.argv) > 1 else "circuits/sawxo_load_bank.sp"
 def mos(name, d, g, s, b, typ, w, l):
     a = w * 0.34; p = 2 * (w + 0.34)
     return (f"{name} {d} {g} {s} {b} {typ} w={w:g}u l={l:g}u "
@@ -47,20 +51,49 @@ L.append("""* sawxo_load_bank: switched cap_cmim load of one crystal pin.
 *   with the cap corner, so the binary ratios move by at most 0.23 LSB at
 *   bcs and wcs (MSB against 128 units): monotonic. Each device draws its own
 *   mismatch, whose sigma the kit scales with area as for repeated units.
-* Off bit: the switch is off and the switched node is held near VDD by an
-*   off PMOS (gate, source and body at VDD) whose leakage exceeds the off
-*   switch's; the node floats at leakage level, so the bit leaves only its
-*   switched-node parasitic (junctions, overlap, TopMetal1 route) in series.
+* Off bit (design review L1): the switch is off and the switched node is
+*   pulled towards VDD by a bias-defined source MPH (0.15u/1u PMOS units, each
+*   a 1/12 copy of a ~1.2 nA reference), >= 2x the off stack's leakage at
+*   ff_hot (49 pA a 0.15 um stack). The node sits
+*   where MPH leaves saturation: its DC conductance G = (I - I_leak)/Ut is
+*   a few nS (bank bench; >= 10 pS at every corner), so no plate floats at leakage
+*   level; the off bit leaves its switched-node parasitic in series and
+*   G (wC_bit)^2-scaled loss at PAD. The inner nodes of the off stack are
+*   held by thick-oxide NMOS sinks MNS (~3 / 6 / 13 pA at ss_cold / tt /
+*   ff_hot, a 1/16 copy of MPSR's reference): at ss_cold, where the stack
+*   leaks fA, they pull the inner nodes to VSS and hold them there with
+*   G = I/Ut >= 100 pS (left at leakage level, those nodes made the whole
+*   circuit's operating point fail at ss_cold); at ff_hot they are small
+*   beside the stack's own 49 pA, which keeps its stack effect.
+* Amplitude window (L3): the off plate follows PAD; above VDD the holder
+*   conducts in reverse and clamps the positive peaks, so the plate's DC
+*   drops to about VDD - amplitude and its troughs reach VDD - 2 x amplitude:
+*   the switch junctions stay reverse-biased for amplitudes up to VDD/2
+*   (0.275 V at 0.55 V). A code change moves the plate by ~VDD - amplitude
+*   and kicks the pin by that times C_bit/C_node (codestep bench, L5).
+*   (Resting the off plates at VSS instead, held by thick-oxide sinks, moved
+*   no charge on a code change, but the sinks on the swinging plates stalled
+*   the whole circuit's transient at tt: design notes.)
 * Stacks at ss, 0.55 V, 0 C: on bit: switched node at 0 V, switch stack VGS
-*   1.08 V, VDS < 1 mV; off bit: switched node just under VDD (holder leaks
-*   5x the stack), stack VDS ~0.55 V. At ff_hot the off node sits 21-27 mV
-*   under VDD, so over a +/-250 mV PAD swing the switch junctions stay
-*   reverse-biased (node >= ~0.42 V); the holder's drain junction reaches
-*   ~0.22 V forward at the positive peaks (fA-level at this area).
-* Off-bit element at ff_hot: ~0.4-0.9 GOhm (G = leakage/Ut of the off stack
-*   and holder, 1.1-2.3 nS a bit); the 10 GOhm aim is not reachable with
-*   sg13_lv leakage at ff 70 C (49 pA for the 3-stack), see the bank bench.
-.subckt sawxo_load_bank PAD LOAD0 LOAD1 LOAD2 LOAD3 LOAD4 LOAD5 LOAD6 LOAD7 VDD VSS""")
+*   1.08 V, VDS < 1 mV; off bit: switched node just under VDD, stack VDS
+*   ~0.55 V.
+.subckt sawxo_load_bank PAD LOAD0 LOAD1 LOAD2 LOAD3 LOAD4 LOAD5 LOAD6 LOAD7 IBIAS VDD VSS""")
+L.append("""* Off-plate source bias: MPHR copies the OTA's 50 nA mirror (~1.2 nA), the
+*   NMOS mirror MNHD/MNHC turns it into a sink from VBH, and the 12-unit PMOS
+*   diode MPHD sets VBH so that each holder unit carries 1/12 of it.
+* MPHR: 0.3u/16u, gate on the OTA's bias net (M0, W/L 1) - ~1.2 nA (1.0-1.5 nA over corners; the
+*   narrow-width effect keeps it well under the W/L ratio); L >= 2 um""")
+L.append(mos("XMPHR", "NH", "IBIAS", "VDD", "VDD", "sg13_lv_pmos", 0.3, 16))
+L.append("* MNHD/MNHC: 0.15u/0.13u NMOS 1:1 mirror - minimum L: the halo keeps VGS >= ~0.1 V at 1.2 nA at\n*   ff_hot, where longer sg13_lv NMOS conduct nA at VGS = 0")
+L.append(mos("XMNHD", "NH", "NH", "VSS", "VSS", "sg13_lv_nmos", 0.15, 0.13))
+L.append(mos("XMNHC", "VBH", "NH", "VSS", "VSS", "sg13_lv_nmos", 0.15, 0.13))
+L.append("* MPHD: 12 x 0.15u/1u PMOS diode - sets VBH for the 0.15u/1u holder units (~0.1 nA a unit)")
+L.append(f"XMPHD VBH VBH VDD VDD sg13_lv_pmos w=1.8u l=1u ng=12 ad=0.261p as=0.306p pd=5.28u ps=6.12u")
+L.append("""* Inner-node sink bias: MPSR, 0.15u/32u on the OTA's bias net (~40-205 pA),
+*   into MNSD, a 16 x 1u/1u sg13_hv_nmos diode (thick oxide: 0.6 pA at
+*   VGS = 0 at ff_hot, where sg13_lv NMOS conduct nA and hold no pA mirror)""")
+L.append(mos("XMPSR", "VNS", "IBIAS", "VDD", "VDD", "sg13_lv_pmos", 0.15, 32))
+L.append(f"XMNSD VNS VNS VSS VSS sg13_hv_nmos w=16u l=1u ng=16 ad=2.72p as=3.06p pd=19.4u ps=21.8u")
 L.append("* fixed load: 4 x 2.45 pF (40.36 um square: 1.5 fF/um^2 x 1628.9 um^2 + 40 aF/um x 161.4 um);\n* bottom plate (MINUS) on PAD as in the bank, top plate (PLUS) to VSS")
 for i in range(1, 5):
     L.append(f"XCF{i} VSS_FIX_UNUSED PAD cap_cmim w=40.36u l=40.36u".replace("VSS_FIX_UNUSED", "VSS"))
@@ -82,9 +115,20 @@ for k in range(8):
     nodes = [node, f"B{k}_1", f"B{k}_2", "VSS"]
     for j, tag in enumerate("ABC"):
         L.append(mos(f"XMSW{k}{tag}", nodes[j], f"LOAD{k}", nodes[j + 1], "VSS", "sg13_lv_nmos", w, 0.13))
-    L.append(f"* MPH{k}: off-bit holder, gate at VDD, W/L {w:g}/{LH:g} um: leaks ~1.8-5x the off stack"
-             f" (90 pA at ff_hot for W 0.15 um) so the node sits near VDD; off element ~G = leakage/Ut")
-    L.append(mos(f"XMPH{k}", node, "VDD", "VDD", "VDD", "sg13_lv_pmos", w, LH))
+    L.append(f"* MNS{k}A/B: 1u/1u sg13_hv_nmos sinks on the stack's inner nodes, one finger of MNSD each")
+    for j, tag in ((1, "A"), (2, "B")):
+        L.append(mos(f"XMNS{k}{tag}", f"B{k}_{j}", "VNS", "VSS", "VSS", "sg13_hv_nmos", 1, 1))
+    nu = NHU[k]
+    lh = LHB.get(k, 1)
+    L.append(f"* MPH{k}: off-plate source, {nu} x 0.15u/{lh:g}u PMOS finger(s), gate VBH: {nu} unit(s) of the"
+             f" 12-unit diode MPHD{' at twice its length' if lh != 1 else ''}, >= 2x the off stack's leakage at ff_hot ({nu * 49} pA for W {w:g} um);"
+             f" small gate area, so its channel, in the linear region at the plate's level, adds ~1 fF of leftover")
+    if nu == 1:
+        L.append(mos(f"XMPH{k}", node, "VBH", "VDD", "VDD", "sg13_lv_pmos", 0.15, lh))
+    else:
+        L.append(f"XMPH{k} {node} VBH VDD VDD sg13_lv_pmos w={0.15 * nu:g}u l=1u ng={nu} "
+                 f"ad={0.15 * 0.29 * (nu // 2):.4g}p as={0.15 * 0.34 * (nu // 2 + 1):.4g}p "
+                 f"pd={(0.15 + 0.29) * 2 * (nu // 2):.4g}u ps={(0.15 + 0.34) * 2 * (nu // 2 + 1):.4g}u")
     L.append(f"* wire estimate: TopMetal1 route from the bit's top plates to its switch")
     L.append(f"CWB{k} {node} VSS {1 + 0.02 * n:.3g}f")
 L.append(".ends sawxo_load_bank")

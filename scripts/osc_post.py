@@ -15,6 +15,8 @@ source, which the benches feed from VDD). Prints:
                    with idd_vdd_ua and idd_vddh_ua apart
   ain_mv, aout_mv  XIN and XOUT amplitude (half peak-to-peak), last 20 cycles
   xout_dc_shift_mv mean of XOUT over the last 20 cycles less its value at t = 0
+  dc_balance_mv    |mean(XIN) - mean(XOUT)| over the last 20 cycles: the DC
+                   balance that the RFB holds while oscillating (L2, L4)
   op_offset_mv     |XIN - XOUT| at t = 0, the operating point: the RFB holds
                    them within mV; tens of mV mean a false operating point
   ix_start_na, ix_end_na  motional current amplitude, first and last cycle
@@ -56,6 +58,8 @@ def measure(tab, n_env=20, n_clk=100):
     out["ain_mv"] = 0.5 * (tab["xin"][m].max() - tab["xin"][m].min()) * 1e3
     out["aout_mv"] = 0.5 * (tab["xout"][m].max() - tab["xout"][m].min()) * 1e3
     out["xout_dc_shift_mv"] = (xm.window_mean(t, tab["xout"], wa, wb) - tab["xout"][0]) * 1e3
+    out["dc_balance_mv"] = abs(xm.window_mean(t, tab["xin"], wa, wb)
+                               - xm.window_mean(t, tab["xout"], wa, wb)) * 1e3
     out["op_offset_mv"] = abs(tab["xin"][0] - tab["xout"][0]) * 1e3
     out["ix_start_na"] = amps[0] * 1e9
     out["ix_end_na"] = amps[-1] * 1e9

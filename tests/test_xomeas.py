@@ -390,6 +390,16 @@ def test_osc_op_offset_both_signs():
         assert osc_post.measure(tab)["op_offset_mv"] == pytest.approx(60.0, rel=1e-6)
 
 
+def test_osc_dc_balance_both_signs():
+    # A 12 mV DC step of XIN over XOUT reads 12 mV either way; a swing
+    # alone (antiphase, equal means) reads none
+    assert osc_post.measure(osc_table())["dc_balance_mv"] == pytest.approx(0.0, abs=0.05)
+    for d in (-0.012, 0.012):
+        tab = osc_table()
+        tab["xin"] = tab["xin"] + d
+        assert osc_post.measure(tab)["dc_balance_mv"] == pytest.approx(12.0, rel=5e-3)
+
+
 def test_osc_post_missing_and_garbled(tmp_path):
     assert run_post("osc_post.py", tmp_path).returncode != 0
     (tmp_path / "osc_wave.txt").write_text(" time ix xin\n 0 1 2\n 1 2 3\n")

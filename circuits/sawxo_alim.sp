@@ -1,0 +1,23 @@
+* sawxo_alim: amplitude limiter across the crystal pins (design review L3).
+* Ports: XIN XOUT
+* Budget: sets the settled amplitude to 100-250 mV peak at XIN at every
+*   corner and VDD; at rest (|XIN - XOUT| within the DC offset, < 20 mV) it
+*   conducts at most a few pA (>= 20 GOhm, against the RFB's >= 1 GOhm) and
+*   adds a few fF to each pin; no current from either supply.
+* Structure: two PMOS diodes in antiparallel between the pins, each in its
+*   own n-well tied to its source (VSB = 0): MA1 conducts from XIN to XOUT
+*   when XIN - XOUT exceeds its threshold, MA2 the other way. The pins swing
+*   in antiphase, so XIN - XOUT peaks at about twice the XIN amplitude; near
+*   |Vth| ~0.3-0.4 V the diodes turn on exponentially and their loss eats
+*   the OTA's excess gm, so the amplitude settles where
+*   2 A ~ |Vth| + a few n Ut, independent of VDD (the rails no longer clip
+*   XOUT). The pair is odd-symmetric: no DC rectification at the pins.
+* Amplitude window of the other blocks it serves: load bank off plate
+*   (A < VDD/2), OTA input junction (forward bias + A < 0.45 V), squarer
+*   (50 mV to the largest settled amplitude).
+.subckt sawxo_alim XIN XOUT
+* MA1/MA2: 1u/1u PMOS, body = source: ~0.5-1 uA at 0.35-0.4 V (enough to
+*   absorb the OTA's ~0.5 uA of excess drive at the peaks), ~1 pA at 0 V
+XMA1 XOUT XOUT XIN XIN sg13_lv_pmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMA2 XIN XIN XOUT XOUT sg13_lv_pmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+.ends sawxo_alim

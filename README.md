@@ -8,7 +8,10 @@ and code inputs, over 0 to 70 C, and draws at most 1.5 uA at typical. Its
 sustaining transconductor is a bulk-driven sg13_lv PMOS OTA whose body
 transconductance is boosted by a cross-coupled NMOS pair (partial positive
 feedback). An 8-bit load bank on each crystal pin trims the frequency; a
-4-bit bias DAC sets the OTA's current.
+4-bit bias DAC sets the OTA's current; two antiparallel PMOS diodes across
+the pins (sawxo_alim) set the oscillation amplitude to 100-250 mV. The OTA
+is drawn (layout/sawxo_ota.py, a klayout.db script) and every whole-circuit
+bench simulates its extracted netlist.
 
 ```
             IREF   BIAS[3:0]
@@ -21,6 +24,8 @@ feedback). An 8-bit load bank on each crystal pin trims the frequency; a
   XIN o---+--------------------------| body in               out    |---+---o XOUT
           |         +------------------------------------------+       |
           +---------| RFB sawxo_rfb (pseudo-resistor, >= 1 GOhm) |-------+
+          |         +------------------------------------------+       |
+          +---------| limiter sawxo_alim (antiparallel PMOS)     |-------+
           |         +------------------------------------------+       |
      +----+-----------+                                   +-----------+---+
      | load bank      |<-- LOAD[7:0] ------------------>  | load bank     |
@@ -101,7 +106,7 @@ frequency, XIN amplitude, supply current and output duty cycle):
     make sim
 
 The tests (installs what they use, builds, runs the measurements' own tests,
-then `signoff run` on every configuration in signoff/):
+draws the OTA, then `signoff run` on every configuration in signoff/):
 
     .ci/run
 
@@ -110,7 +115,8 @@ then `signoff run` on every configuration in signoff/):
 The project needs the machine's `signoff` command (the sign-off tool: it runs
 the benches at the corners, with mismatch and planted faults, and holds each
 figure to the specification's limits), ngspice 45 with the IHP SG13G2 kit
-under `$PDK_ROOT`, and Python 3 with the packages in requirements.txt. The
+under `$PDK_ROOT`, KLayout (the OTA's layout script and the project's own
+rule deck), and Python 3 with the packages in requirements.txt. The
 last line of `signoff run` is the verdict: only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in
 signoff/pending, which CI prints.
@@ -122,6 +128,8 @@ signoff/pending, which CI prints.
 | circuits/ | one hand-written SPICE subcircuit a block; `sawxo_top.sp` joins them (the load bank is typed out by scripts/gen_load_bank.py) |
 | benches/ | plain ngspice decks, one a bench; `xtal.inc` is the crystal's bench model, `top_env.inc` the whole circuit's surroundings |
 | scripts/ | the project's measurements (zero-reactance point, envelope, clock ratio, squarer start-up) run after the decks, and the bank generator |
-| signoff/ | `sawxo.toml` (benches, cells, own rows, faults), the copied locked limits, `pending` |
+| layout/ | `sawxo_ota.py`, the klayout.db script that draws the OTA (`make layout`: build/gds/sawxo_ota.gds, never committed), and the script of its PNG |
+| rules/ | `sawxo_own.drc`, the project's own KLayout rules (LU.b, wide-metal spacing) |
+| signoff/ | `sawxo.toml` (benches, cells, own rows, faults), `sawxo_ota.toml` (the drawn OTA: DRC, LVS, one row), the copied locked limits, `pending` |
 | tests/ | tests of the measurements (pytest), test cases, planted faults |
 | docs/ | datasheet (docs/datasheet.md, plots in docs/plots/ from scripts/plot_datasheet.py), design notes, review table |

@@ -96,6 +96,21 @@ signoff/sawxo.toml BENCH --corner C --samples 0` unless said otherwise).
   reference NMOS carries 300 nA at VGS 0.6 V (R6). Fix: L = 60 um: 82 nA while
   on at tt, 137 nA at ff_hot (85 nA average at ff_hot: over the 75 nA budget,
   listed).
+- **Level shifter 85.1 nA average at ff_hot (limit 75).** Symptom: duty
+  bench: ils_na 46.0 / 24.4 / 85.1 nA at tt / ss_cold / ff_hot. Cause: the
+  0.15/60 reference NMOS, gated by IN, carries 137 nA while on at 0.70 V,
+  70 C, and a longer one gated by IN slows the rise: its gate swing lifts D1
+  0.8 V above VDDH (0.15/100, ss_cold), and Y then rose 180 ns after it
+  fell. Fix: a 0.15/1 switch on IN over a 0.15/120 limiter with its gate on
+  VDD (69 nA while on at ff_hot), a 1:3 mirror of 0.15/2 devices, output
+  stage 0.15/0.5 and 0.3/0.5: ils_na 25.2 / 13.8 / 51.4 nA, duty 50.46 /
+  49.73 / 51.25 %, duty_mismatch 49.88-51.54 % (10 samples, tt). Tried and
+  dropped: a branch cut off by its output (keeper on Y) drew 3-16 nA, and
+  a short pull-down (MN2 0.15/10, 0.15/20) balanced the delays, but with
+  either the duty bench's transient stopped ("timestep too small", trouble
+  reported at xin) at 1 to 5 of 9 corners and crossings; MN2 stays 0.15/60.
+  Open: the same stop in 1 of 5 mismatch samples at ff_hot (not a sign-off
+  run; the first cut stopped at fs, 0.70 V, 1.08 V, 0 C).
 - **Squarer start-up 48 cycles at ss_cold** (target 20, row limit 100). Cause:
   the pseudo-resistor current follows subthreshold current and spreads 120x
   between ss_cold (10 pA) and ff_hot (1.3 nA, the ceiling above which the
@@ -232,3 +247,131 @@ signoff/sawxo.toml BENCH --corner C --samples 0` unless said otherwise).
   to ground in the case (100 GOhm, under 1 ohm of series loss), and the
   motional arm started by a source that holds Cm charged to i0 sqrt(Lm/Cm)
   (no current at DC) and drops at 1 ps.
+
+## OTA layout (layout/sawxo_ota.py)
+
+Figures from `signoff sim signoff/sawxo_ota.toml ota_alone --corner C` on
+the extracted cell (benches/ota_alone.sp; schematic: 7.27 / 7.19 / 5.32 uS,
+-0.55 / -0.34 / -0.19 deg at tt / ss_cold / ff_hot).
+
+- **Dummy junctions at VDD in the XIN and VCM wells.** Symptom: first cut,
+  the extracted cell put 25 um2 and 256 um of P+ junction at VDD into the VCM
+  well (Magic lumps a node's stray diffusion onto one device on that node,
+  here a dummy), and the input pair's dummies doubled the VDD strips in the
+  XIN wells. Cause: dummies that share the sources' strips sit at VDD, 0.2 V
+  forward of their well, so they add to the XIN junction current that the
+  RFB must carry. Fix: a dummy has all four terminals on its body net; beside
+  M0, M1 and M2 it has a diffusion of its own.
+- **gm below 5.0 uS at ff_hot after extraction (4.82 uS).** Cause: XIN and
+  VCM ran on neighbouring tracks and spines, 8-16 fF between them; VCM's
+  follower gives it only ~13 nS, so VCM followed XIN by ~10 %. Fix: supply
+  shields beside the bias nets (VCM, X, ND, IBIAS) in every channel and
+  between the spines: 5.29 uS at ff_hot.
+- **gm phase lag from the wiring on A and B (-4.5 deg at ff_hot).** Cause:
+  each A or B track next to a 0.4 um gap (47 fF between A and B, 60 fF each
+  to ground). Fix: signals spaced 1.7 um from any track, one track a net
+  shared by the rows on both sides of a channel (risers in Metal1, drops in
+  Metal3), rows ordered and turned so that A, B, PD and XOUT cross the fewest
+  channels: -1.67 / -1.38 / -1.07 deg (A 31 fF, B 50 fF to ground, 9 fF
+  between them). Still outside the +/-1 deg of ota_gm_phase at tt and ss_cold:
+  the lead capacitor CFF cancels B's lag only for B's schematic capacitance.
+  With CFF 11u x 11u the extracted cell reads -0.51 / -0.14 / +0.20 deg
+  (open: a netlist change, to be judged on the whole circuit).
+- **NBL.c between the ties of neighbouring wells.** Cause: the kit's ntap1
+  draws nBuLay, which must keep 3.2 um from another net's. Fix: 2.6 um
+  between wells of different nets.
+
+## Large-signal state (review of the first whole circuit, L1-L7)
+
+Figures from `signoff sim signoff/sawxo.toml BENCH --corner C` runs of the
+schematic (the OTA extracted once its layout joined), 2026-12-25.
+
+- **sg13_lv NMOS hold no pA at ff_hot.** Symptom: mirrors and sinks meant to
+  carry 0.1-0.2 nA (the first RFB's replica sink, a bulk-driven servo's
+  loads) carried nA at ff_hot. Cause: a 1u/1u sg13_lv NMOS conducts 4.2 nA
+  at VGS = 0 and VDS = 0.35 V at ff, 70 C (0.17 nA for 0.15u/0.13u); a
+  5 x 0.15u/4u diode at 150 pA sat at VGS = 0.6 mV, its copy at 9.1 nA.
+  Fix: every pA sink and mirror is a thick-oxide sg13_hv_nmos (1u/1u:
+  0.6 pA at VGS = 0 at ff_hot); sg13_lv NMOS stay where currents are nA.
+- **RFB gates held at leakage level (L1, L2).** Symptom: the whole
+  circuit's operating point failed at ss_cold; with the gate holds replaced
+  by 50 GOhm resistors (a diagnostic) it converged. The first RFB also read
+  0.38 GOhm at ff_hot (ota bench), under its 1 GOhm budget, and its replica
+  followed XOUT's crests. Attempts: (1) a bulk-driven PMOS transconductance
+  servo (no gate holds): its NMOS loads at 0.15 nA do not mirror at ff_hot
+  (above); (2) the gates held on the VCM generator's node X through wider,
+  shorter off-PMOS pairs: the OTA bench still failed at ss_cold, the
+  off-current spread (380x from ss_cold to ff_hot for 3u/4u) is wider than
+  the window between 10 pS and the coupling capacitor's limit, and the
+  holds coupled the pins into VCM (gm phase +6.8 deg at ff_hot until a
+  2 pF capacitor on X); (3) fix: each gate sits a replica VSG under its own
+  pin, set by a PMOS diode from the pin and an hv NMOS sink, with a 0.5 pF
+  capacitor for the 32 kHz swing: diode and device see no swing, nothing
+  rectifies, and every node is bias-defined. RFB 5.1 / 2.4 / 1.0 GOhm small
+  signal at ss_cold / tt / ff_hot (ota bench; 2.7 GOhm at tt on the
+  extracted OTA).
+- **Off plates of the load bank (L1, L5).** Symptom: plates held by an off
+  PMOS at leakage level. Attempts: (1) a PMOS current source to VDD (a long
+  0.15u/64u device): leftover 13-17 fF, from the long device's channel in
+  its linear region; (2) 0.15u/1u source units from a shared diode:
+  leftover 5-8 fF, but the off stack's inner nodes stayed at fA (2 fA at
+  ss_cold) and the whole circuit's operating point still failed at the ss
+  corner above 0.55 V; 100 GOhm diagnostic resistors on those nodes made it
+  converge. Fix: off plates and inner nodes rest at the on level, VSS, held
+  by hv NMOS sinks (3-13 pA, G = I/Ut >= 100 pS): bank bench leftover
+  <= 5.6 fF, off G 0.34-3.1 nS a bit, leakage <= 0.5 nA at every corner,
+  and a code change in the DC state moves no charge onto the pins.
+- **Operating point by continuation.** Symptom: even with every node
+  bias-defined, ngspice's operating point of the whole circuit failed in
+  some of 12 cases (ss corner, VDD 0.55-0.70 V, codes 0/128/255): which
+  ones changed with the netlist's order and contents; KLU failed more, a
+  1 ohm supply source resistance made even the OTA bench fail. A DC sweep
+  of VDD from 0.3 V, each step from the last, converged every time, but
+  ngspice's op starts afresh. Fix: the whole-circuit decks sweep VDD, write
+  the end point with wrnodev and source the netlist back with it as
+  .nodeset lines (benches/seed_op.sh): all 12 cases converge to the true
+  operating point; the supplies are ideal sources; no KLU; direct Newton
+  kept (noopiter removed).
+- **Amplitude (L3).** Symptom: XIN settled at 0.36-0.40 V peak, set by XOUT
+  clipping at the rails. The plan's class-A estimate (A ~ I/(w C2)) does
+  not hold for a Pierce: the tank carries the reactive current, the OTA
+  supplies only the loss, Gm_crit x A (~80 nA at 150 mV, code 128); a
+  current limit would have to be ~+/-64 nA, far below what the OTA's gm
+  needs. Fix: the limiter sawxo_alim, two PMOS diodes (body at source) in
+  antiparallel across the pins: they turn on as |XIN - XOUT| nears their
+  threshold, independent of VDD. oscsettle: 191 mV at tt, 229 mV at
+  ss_cold; idd at the settled amplitude 0.864 uA at tt (was 1.154).
+- **Transients stalling.** Symptom: "timestep too small" at node VDD (1 ohm
+  supply source: a stiff node under trapezoidal integration), at IREF (osc
+  at ff_hot at 2.0 ms), and at a node of the code lines at the first step
+  (the 1 ps turn-off of the motional arm's start current). Fix: ideal
+  supplies, 1 pF of pin capacitance on IREF, the start current ramped off
+  over 10 ns: osc runs at all three corners. Open: the settling runs stall
+  when the squarer's output begins to switch while XIN drifts slowly
+  through its threshold (poweron at 0.25 ms, codestep at 0.9 ms, one
+  oscsettle trial at ff_hot), with gear or trapezoidal integration and
+  maximum steps down to 1 us; the squarer has no hysteresis (signoff/
+  pending poweron, codestep).
+- **Duty at the settled amplitude (L3).** Symptom: CLK_OUT duty 55.8 % at
+  tt and 57.1 % at ss_cold at the settled amplitude (oscsettle), 45-55 %
+  at the minimum amplitude (duty bench). Cause (reviewer's reading, not
+  yet checked here): at large swing the squarer's start-up followers
+  out-pull its pA duty servo. Open (signoff/pending duty_settled).
+- **Lead capacitor after extraction.** Symptom: the extracted OTA's gm
+  phase -1.67 / -1.38 deg at tt / ss_cold (row +/-1 deg). Cause: 30-50 fF
+  of wiring on A and B. Fix: CFF 11u square (~185 fF): -0.52 deg at tt,
+  extracted.
+
+## Own rule deck (rules/sawxo_own.drc)
+
+- **LU.b by whole shapes passes a far end.** Symptom: a long N+ area whose
+  far end lies 25 um from every tie passed a check that keeps or drops
+  whole shapes. Fix: the deck subtracts the ties' 20 um reach (a true
+  radius) from the N+ area and marks only what is left (tests: lu_b_fail,
+  the off-axis lu_b_round cases).
+- **Two wide lines facing each other were missed.** Symptom: checking metal
+  against the wide shapes found wide-to-narrow spacing but not wide to wide
+  (KLayout 0.30.8). Fix: the edges of wide shapes are checked against each
+  other and against the other metal's edges, once each (test m1_wide_both).
+- **Unmerged shapes gave repeated markers.** Symptom: one N+ area drawn as
+  overlapping shapes gave three markers. Fix: every input layer is merged.
