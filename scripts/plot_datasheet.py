@@ -5,7 +5,8 @@ build/signoff/sawxo, the folder of `signoff run signoff/sawxo.toml`)
 
 Reads spec/loadcode/CORNER/zx_table.csv (frequency and Rneg per load code)
 and spec/osc/tt/osc_wave.txt (the whole circuit's transient). Every figure
-is a schematic simulation; the plots say which run made them.
+is a simulation of the extracted OTA with the other blocks' schematics; the plots
+say which run made them.
 """
 import os
 import sys
@@ -34,7 +35,7 @@ def main(argv):
     os.makedirs(out, exist_ok=True)
     # second argument: the run's name for the plots (date, commit)
     label = argv[2] if len(argv) > 2 else run
-    src = f"schematic simulation; signoff run signoff/sawxo.toml, {label}"
+    src = f"OTA extracted, other blocks schematic; signoff run signoff/sawxo.toml, {label}"
 
     fig, (a1, a2) = plt.subplots(1, 2, figsize=(8, 3.2))
     for c in CORNERS:
