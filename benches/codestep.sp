@@ -4,10 +4,10 @@ codestep: recovery of the crystal pins after a load-code change (MSB on, then of
 * "on": from the operating point at load code 0, with LOAD7 (the MSB,
 * 6.28 pF a pin) at VDDH, so the MSB switches on at t = 0 through its code
 * line's 1 kOhm; "off": from the operating point at code 128, with LOAD7 at
-* 0 V. No motional arm: the DC state that the pins return to (on and off
-* plates rest at VSS, so the kick is the switch's charge injection alone;
-* while oscillating an off plate pumps up by about the amplitude, not run
-* in CI, signoff/pending codestep_osc). scripts/settle_post.py prints the
+* 0 V. No motional arm: the DC state that the pins return to. An off plate
+* rests near VDD and an on plate at VSS, so the switch moves ~VDD x C_bit
+* onto each pin (while oscillating the off plate sits about the amplitude
+* lower; that run is not in CI, signoff/pending codestep_osc). scripts/settle_post.py prints the
 * time until XIN and XOUT are both back within 5 mV of their start
 * (t_on_ms, t_off_ms; 100 ms if not back) and t_codestep_ms, the longer.
 * The operating points: continuation in the supply (as the other decks).

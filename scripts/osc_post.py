@@ -68,16 +68,8 @@ def measure(tab, n_env=20, n_clk=100):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        tab = xm.read_table(os.path.join(folder, "osc_wave.txt"), need=COLS)
-        out = measure(tab)
-    except xm.MeasError as e:
-        print(f"osc_post: {e}", file=sys.stderr)
-        return 1
-    for k, v in out.items():
-        print(f"{k} = {v:.6g}")
-    return 0
+    return xm.run_figures("osc_post", lambda folder: measure(
+        xm.read_table(os.path.join(folder, "osc_wave.txt"), need=COLS)))
 
 
 if __name__ == "__main__":

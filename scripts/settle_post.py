@@ -105,15 +105,7 @@ def main():
     if len(sys.argv) != 2 or sys.argv[1] not in ("poweron", "codestep"):
         print("usage: settle_post.py poweron|codestep", file=sys.stderr)
         return 2
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        out = poweron(folder) if sys.argv[1] == "poweron" else codestep(folder)
-    except xm.MeasError as e:
-        print(f"settle_post: {e}", file=sys.stderr)
-        return 1
-    for k, v in out.items():
-        print(f"{k} = {v:.6g}")
-    return 0
+    return xm.run_figures("settle_post", poweron if sys.argv[1] == "poweron" else codestep)
 
 
 if __name__ == "__main__":

@@ -8,6 +8,7 @@ can't run fails.
 import math
 import os
 import re
+import sys
 
 import numpy as np
 
@@ -328,3 +329,18 @@ def read_z(path):
     """An impedance sweep: columns frequency, zre, zim."""
     tab = read_table(path, need=["frequency", "zre", "zim"])
     return tab["frequency"], tab["zre"] + 1j * tab["zim"]
+
+
+def run_figures(prog, measure):
+    """Main of a post script: measure($SIGNOFF_DIR) gives {figure: value};
+    prints them as `name = value` and returns 0, or prints the MeasError to
+    stderr and returns 1."""
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        out = measure(folder)
+    except MeasError as e:
+        print(f"{prog}: {e}", file=sys.stderr)
+        return 1
+    for k, v in out.items():
+        print(f"{k} = {v:.6g}")
+    return 0

@@ -313,14 +313,19 @@ schematic (the OTA extracted once its layout joined), 2026-12-25.
 - **Off plates of the load bank (L1, L5).** Symptom: plates held by an off
   PMOS at leakage level. Attempts: (1) a PMOS current source to VDD (a long
   0.15u/64u device): leftover 13-17 fF, from the long device's channel in
-  its linear region; (2) 0.15u/1u source units from a shared diode:
+  its linear region; (2) 0.15u/1u source units from a shared diode (VBH):
   leftover 5-8 fF, but the off stack's inner nodes stayed at fA (2 fA at
   ss_cold) and the whole circuit's operating point still failed at the ss
   corner above 0.55 V; 100 GOhm diagnostic resistors on those nodes made it
-  converge. Fix: off plates and inner nodes rest at the on level, VSS, held
-  by hv NMOS sinks (3-13 pA, G = I/Ut >= 100 pS): bank bench leftover
-  <= 5.6 fF, off G 0.34-3.1 nS a bit, leakage <= 0.5 nA at every corner,
-  and a code change in the DC state moves no charge onto the pins.
+  converge; (3) off plates and inner nodes resting at VSS, held by hv NMOS
+  sinks: leftover <= 5.6 fF and no charge moved by a code change, but the
+  sinks on the plates, which swing below VSS, stalled the osc transient at
+  tt at 1.56 ms (it ran past 2 ms with them removed). Fix: (2) with
+  thick-oxide sinks (3-13 pA) on the stack's inner nodes, which do not
+  swing: the osc transient runs its 6.1 ms at tt; bank bench (clean-clone
+  CI run of b5ff3de) leftover <= 7.6 fF, leakage <= 7.2 nA, off G 1.7-27 nS
+  a bit (largest on the MSB at ff_hot). A code change still moves ~VDD x
+  C_bit onto the pins (L5, open).
 - **Operating point by continuation.** Symptom: even with every node
   bias-defined, ngspice's operating point of the whole circuit failed in
   some of 12 cases (ss corner, VDD 0.55-0.70 V, codes 0/128/255): which

@@ -15,7 +15,7 @@ the OTA is extracted from its layout, the other blocks are schematic.
 | # | Finding | Test or run that answers it | Status |
 |---|---|---|---|
 | R1 | Bank sized without the gm pull through C0 | loadcode rows (bench `loadcode`, benches/zsweep.sp, every corner); bank sizing from the Pierce equation in docs/design-notes.md (load bank); crossings run | met at every corner: steps <= 1.47 ppm, range >= 116.6 ppm; at critical gm code 0 >= +25.3 ppm (ss_cold), code 255 <= -36.4 ppm (ff_hot); crossings not run (signoff/pending `crossings`) |
-| R2 | Off-bit holder on the code line conducts | bench `bank`: each bit's on and off C and G at every corner; load_step and load_monotonic rows | fixed: the off plate is held by a bias-defined PMOS source and the stack's inner nodes by thick-oxide sinks (L1); leftover <= 7.6 fF, leakage <= 7.2 nA at every corner (bank bench); the 10 GOhm aim of R2 is retired: L1 replaces it with a bias-defined conductance (off G 1.7-6 nS a bit) |
+| R2 | Off-bit holder on the code line conducts | bench `bank`: each bit's on and off C and G at every corner; load_step and load_monotonic rows | fixed: the off plate is held by a bias-defined PMOS source and the stack's inner nodes by thick-oxide sinks (L1); leftover <= 7.6 fF, leakage <= 7.2 nA at every corner (bank bench); the 10 GOhm aim of R2 is retired: L1 replaces it with a bias-defined conductance (off G 1.7-27 nS a bit, bank bench) |
 | R3 | gm drifts with VDD | bench `ota`: gm_ratio (gm at 0.70 V over 0.55 V) per corner; pushing row at codes 0, 128, 255 | open: gm ratio 1.046 / 1.056 / 1.040 at tt / ss_cold / ff_hot; pushing 5.81 / 5.26 / 4.82 ppm (limit 5; signoff/pending `pushing`, `ota_gm_vdd`) |
 | R4 | Model with a real gm misses by ppm | model_match row, the model fed with the measured two-port | not built: the real-number model does not exist yet (signoff/pending `model`) |
 | R5 | Start-up run from the model amplitude measures the model's error | startup row (bench `osc`: Lm current started at 0.6 of the amplitude estimate, envelope on the motional current, trapezoidal integration, fixed maximum step); tests/test_xomeas.py: a passive crystal reads 0.988 (synthetic and in ngspice), a growing one above 1 | open: startup 1.072 at tt and 1.068 at ss_cold from 0.6 of the designed 190 mV; at ff_hot the osc transient stops at 4.8 ms with timestep too small (signoff/pending); the envelope tests pass (the start current now ramps off over 10 ns) |
