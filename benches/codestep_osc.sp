@@ -35,6 +35,8 @@ save @l.xm.lm[i] xin xout
 tran 0.15u 16.785m 0 0.15u
 let ix = @l.xm.lm[i]
 wrdata codestep_osc_wave.txt ix xin xout
-shell echo 4.5776e-3 > codestep_osc_step.txt
+* the step time for scripts/freq_post.py (ngspice's echo writes the file;
+* a shell redirection inside `shell` is not honoured)
+echo 4.5776e-3 > codestep_osc_step.txt
 .endc
 .end

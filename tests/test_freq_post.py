@@ -1,6 +1,5 @@
 """Short tests of scripts/freq_post.py (pushing_tran and codestep_osc benches)."""
 import os
-import subprocess
 import sys
 
 import numpy as np
@@ -9,6 +8,9 @@ import pytest
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
+sys.path.insert(0, HERE)
+import posthelp as ph  # noqa: E402
+from posthelp import figures  # noqa: E402
 import freq_post as fp  # noqa: E402
 
 F0 = 32768.0
@@ -16,13 +18,7 @@ H = 0.15e-6
 
 
 def run_post(mode, folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "freq_post.py"), mode],
-                          env=env, capture_output=True, text=True)
-
-
-def figures(text):
-    return {k.strip(): float(v) for k, v in (ln.split("=") for ln in text.splitlines() if "=" in ln)}
+    return ph.run_post("freq_post.py", folder, mode)
 
 
 def write_steady(folder, ppm, ain=0.19, cycles=300):

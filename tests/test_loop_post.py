@@ -3,7 +3,6 @@ factor of 2 or a swapped sign, the double injection's independence of the
 loading at the injection point, and inputs that must fail."""
 import math
 import os
-import subprocess
 import sys
 
 import numpy as np
@@ -11,13 +10,19 @@ import pytest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
-SCRIPT = os.path.join(ROOT, "scripts", "loop_post.py")
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
+sys.path.insert(0, HERE)
+import posthelp as ph  # noqa: E402
+from posthelp import figures  # noqa: E402
 import loop_post as lp  # noqa: E402
 import xomeas as xm  # noqa: E402
 
 # the bench's sweep: 40 points a decade, 1 mHz to 1 MHz
 F = np.logspace(-3, 6, 361)
+
+
+def run_script(folder):
+    return ph.run_post("loop_post.py", folder)
 
 
 def two_pole(f, a0, f1, f2):
@@ -48,17 +53,6 @@ def write(folder, f, tv, ti):
         for row in zip(f, tv.real, tv.imag, ti.real, ti.imag):
             fh.write(" ".join(f"{x:.9e}" for x in row) + "\n")
     return path
-
-
-def run_script(folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True,
-                          env=env, cwd=ROOT)
-
-
-def figures(stdout):
-    return {k.strip(): float(v) for k, v in
-            (ln.split("=") for ln in stdout.splitlines() if "=" in ln)}
 
 
 def test_single_pole_known_answer():

@@ -1,6 +1,5 @@
 """Short tests of scripts/settle_post.py (poweron and codestep benches)."""
 import os
-import subprocess
 import sys
 
 import numpy as np
@@ -9,18 +8,15 @@ import pytest
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
+sys.path.insert(0, HERE)
+import posthelp as ph  # noqa: E402
+from posthelp import figures  # noqa: E402
 import settle_post as sp  # noqa: E402
 import xomeas as xm  # noqa: E402
 
 
 def run_post(mode, folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "settle_post.py"), mode],
-                          env=env, capture_output=True, text=True)
-
-
-def figures(text):
-    return {k.strip(): float(v) for k, v in (ln.split("=") for ln in text.splitlines() if "=" in ln)}
+    return ph.run_post("settle_post.py", folder, mode)
 
 
 def test_last_excursion_known_answer():

@@ -2,7 +2,6 @@
 factor of 2, inputs that must fail, and a clock that never follows."""
 import math
 import os
-import subprocess
 import sys
 
 import numpy as np
@@ -10,13 +9,19 @@ import pytest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
-SCRIPT = os.path.join(ROOT, "scripts", "sqstart_post.py")
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
+sys.path.insert(0, HERE)
+import posthelp as ph  # noqa: E402
+from posthelp import figures  # noqa: E402
 import sqstart_post as sp  # noqa: E402
 
 F = 32768.0
 T = 1.0 / F
 VH = 1.2
+
+
+def run_script(folder):
+    return ph.run_post("sqstart_post.py", folder)
 
 
 def square(t, t_start, duty=0.5, period=T):
@@ -35,12 +40,6 @@ def write(folder, t, clk, vddh=None):
         for row in zip(t, clk, vddh):
             fh.write(" ".join(f"{x:.9e}" for x in row) + "\n")
     return path
-
-
-def run_script(folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True,
-                          env=env, cwd=ROOT)
 
 
 def test_known_answer_script(tmp_path):
