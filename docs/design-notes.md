@@ -208,6 +208,70 @@ signoff/sawxo.toml BENCH --corner C --samples 0` unless said otherwise).
   after 600. Main terms: OUTH still rises late on OUT1's falling edge, and
   the pair's transition width against OUT1's slow rising edge. Open.
 
+- **Pushing 27.8 ppm at ss_cold: the idle servo resonates near the crystal
+  frequency** (open). Symptom: pushing bench, code 0, ss_cold: 91.4 ppm at
+  0.60 V against 63.5-69.5 ppm at the other supplies; 3.0 ppm at tt, 2.5 at
+  ff_hot. Cause: with the squarer's input disconnected from XIN the pin
+  impedance is smooth in VDD. The idle loop G -> first inverter (DC gain
+  ~307, pole ~3.8 kHz at ss_cold) -> steering pair (2I/4nUT ~0.6 nS) -> G
+  (~0.58 pF) has two poles, omega0 = sqrt(gm_p gm1 / (C C1)) ~ 2 pi 14 kHz
+  and zeta ~ 0.14 at ss_cold; omega0 rises as sqrt(I_servo I_inv), so
+  across 0.55-0.70 V at ss_cold the resonance sweeps over 32.768 kHz. The
+  sqload bench (the squarer alone, IN behind the crystal node's 11.6 pF,
+  OUT into the level shifter; `signoff sim signoff/sawxo.toml sqload`)
+  reads the input capacitance at 32.768 kHz as -60 / -1526 / +854 /
+  +629 fF at 0.55 / 0.60 / 0.65 / 0.70 V at ss_cold (Re Y -1.3 to +37 nS),
+  566 to 508 fF at tt and 457 to 452 fF at ff_hot (G held by the servo,
+  XIN loaded by ~Cc, over the architecture's 300 fF); its Y from 1 kHz to
+  1 MHz peaks at 15.8 / 25 / 50 / 79 kHz (Re Y 0.22 / 0.12 / 1.9 /
+  0.7 uS) at ss_cold. Attempts with a first-order servo, each the squarer
+  alone on the sqload deck, the duty deck's transient and the sqstart
+  bench (none committed; the committed squarer is unchanged):
+  1. G sensed directly: an NMOS pair, G-side device with gate and drain on
+     G, VR-side device into VR, tail 2I from the MND mirror and MA sourcing
+     I into G; first inverter MN1/MN3 0.3/20 for trip matching. The
+     resonance is gone, but the span at 32.768 kHz was 174 / 163 / 160 fF
+     at ss_cold / tt / ff_hot: the first inverter's Miller capacitance (its
+     gain at 32.768 kHz moves ~36 to ~250 with VDD at ss_cold, Cgd ~0.4 fF)
+     now reaches XIN because G passes the signal; with OUT1 held by a test
+     2 pF the span fell to 23 / 26 / 42 fF (0.15/10 inverter: 13 / 24 /
+     47 fF), the rest from the inverter's gate capacitance rising toward
+     moderate inversion and from the servo's transconductance at ff_hot.
+     The mirror ratio (MND as a diode at VGS below its saturation voltage
+     at ff_hot, where the long NMOS threshold is 0.09 V) put G 2.3-3.5 mV
+     below VR at ff_hot. A 5-transistor servo (PMOS mirror load) instead
+     put G 3-16 mV above VR: its G-side device has VDS = VGS (35-70 mV at
+     ff_hot, under its 0.12 V saturation voltage) against a saturated
+     partner.
+  2. Both pair devices diode-connected (equal VDS), MA copied from the tail
+     mirror through an NMOS copy and a PMOS diode (matched terminal
+     voltages), a matching source into VR, and a bounded load on OUT1 (a
+     second pair with its own matched sources) that holds the first
+     inverter's small-signal gain near the trip to 3-14 while its large
+     swing still reaches the rails. With 0.9/120 PMOS on the diode node the
+     gate current of 324 um2 of thin oxide (~90 pA at ff_hot) put G 3.7 mV
+     below VR; 0.45/60 brought the static offset to -0.4..+1.7 mV. With
+     the OUT1 load unmatched on the VR side the trip sat 10-33 mV above VR
+     (duty 45.5 % at tt); matched, the trip equals VR within 0.15 mV.
+  3. As 2 with the OUT1 load at a quarter of the inverter current (gain at
+     the trip 10-14) and pair devices 0.45/20. Duty deck transients at
+     50 mV, CLK_OUT: 49.8 % tt, 48.0 % ff_hot, 47.3 % ss_cold (120 cycles;
+     the dynamic mean of G sits 0.3-1.5 mV above VR and OUT1 lags on its
+     slow ss_cold edges). sqload: 46-59 / 60-78 / 87-143 fF, span 12.4 /
+     17.9 / 56.0 fF at ss_cold / tt / ff_hot (the ff_hot span is the
+     servo's output conductance, 21-36 nS at 32.768 kHz: its corner is
+     15-30 kHz there, since the servo current I tracks the inverter current
+     and spreads 75x from ss_cold 0.55 V to ff_hot 0.70 V). Whole-circuit
+     pushing at ss_cold, code 0: 69.6 / 70.5 / 71.5 ppm at 0.60 / 0.65 /
+     0.70 V (1.9 ppm; code 128 0.69 ppm, code 255 0.22 ppm), but the
+     0.55 V operating point was false (op_false_sweeps 1). sqstart at
+     ss_cold: CLK_OUT did not follow within 130 cycles (8 rises). Open:
+     the servo's small-signal conductance must stay under ~0.2 w Ctot
+     (~25 nS) at ff_hot 0.70 V while its current slews G at ss_cold: a
+     servo current that tracks the inverter's (75x spread) cannot do both
+     with a plain subthreshold pair (current over gm fixed at 2nUT); a
+     wider linear range or a corner-stable current is needed.
+
 ## Whole circuit
 
 - **Operating point of the whole circuit failed.** Symptom: with the load
