@@ -16,9 +16,13 @@ jitter: period jitter estimated from .noise (stretch row; an estimate)
 *   inverter's output, from which the second inverter decides the edge)
 *   over the squarer's own band, 3.3 kHz (f/10: slower noise moves both
 *   crossings of a period alike) to 1 MHz, at 20 points a decade (too coarse
-*   to hold the tank's 5 Hz peak, which vn_tank carries), referred to XIN by
-*   the gain from XIN to OUT1 at 32.768 kHz. It holds the squarer's own
-*   noise and the broadband noise of the sustaining circuit at XIN.
+*   to hold the tank's 5 Hz peak, which vn_tank carries), referred to the
+*   inverter's input G by its gain OUT1/G at 32.768 kHz, then to XIN by the
+*   coupling cap's share of the swing while oscillating, 0.91 (the squarer's
+*   header: Cc against G's own capacitance; at the idle operating point the
+*   servo holds G, so the small-signal gain XIN -> G reads lower than in
+*   oscillation and is not used). It holds the squarer's own noise and the
+*   broadband noise of the sustaining circuit at XIN.
 * A = 0.158 V, the settled amplitude at XIN at tt (oscsettle bench, 158 mV),
 *   so 2 pi f A is the slope at the crossing; two crossings bound one
 *   period: sqrt(2).
@@ -36,9 +40,9 @@ wrnodev dcsol.txt
 shell sh $ROOT/benches/seed_op.sh run.sp dcsol.txt seeded.sp
 source seeded.sp
 destroy all
-* gain from XIN to the decision node at 32.768 kHz
+* the first inverter's gain OUT1/G at 32.768 kHz
 ac lin 1 32768 32768
-let a_sq = mag(v(xdut.xsq.out1)/v(xin))
+let a_sq = mag(v(xdut.xsq.out1)/v(xdut.xsq.g))
 set asq = $&a_sq
 destroy all
 * tank-filtered noise at XIN, 32568 to 32968 Hz
@@ -53,15 +57,15 @@ destroy all
 noise v(xdut.xsq.out1) IAC dec 20 3.3k 1meg
 setplot noise2
 let vn_out1 = onoise_total
-let vn_sq = vn_out1/$asq
+let vn_sq = vn_out1/$asq/0.91
 let vn_tank = $vnt
 let vn = sqrt(vn_tank^2 + vn_sq^2)
-let a_sq_db = 20*log10($asq)
+let inv_gain_db = 20*log10($asq)
 let sig_t = sqrt(2)*vn/(2*3.14159265*32768*0.158)
 let vn_tank_uv = vn_tank*1e6
 let vn_sq_uv = vn_sq*1e6
 let jit_ps = sig_t*1e12
-echo "sq_gain_db = $&a_sq_db"
+echo "inv_gain_db = $&inv_gain_db"
 echo "vn_tank_uv = $&vn_tank_uv"
 echo "vn_sq_uv = $&vn_sq_uv"
 echo "period_jitter_ps = $&jit_ps"
