@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 PYTHON  ?= python3
 CFG     := signoff/sawxo.toml
 
-.PHONY: all build sim pytest signoff test clean plots layout crossings pushing-tran codestep-osc
+.PHONY: all build sim pytest signoff test clean plots layout crossings pushing-tran codestep-osc logic flow
 
 all: build
 
@@ -74,3 +74,18 @@ pushing-tran: $(EXTRA)
 
 codestep-osc: $(EXTRA)
 	$(SIGNOFF) sim $(EXTRA) codestep_osc --corner tt --samples 0 --out build/extra/codestep_osc -j 1
+
+# The load-code search logic (rtl/sawxo_trim.sv): its reset test in Icarus
+# and its self-checking bench in Verilator around the oscillator model, one
+# run a crystal, two at once (about 2.5 minutes); build/logic. The same
+# command is the sign-off's bench `logic`.
+logic:
+	$(PYTHON) scripts/logic_run.py --out build/logic -j 2
+
+# The search logic through the stock OpenROAD flow ($$FLOW_HOME, ihp-sg13g2,
+# flow/config.mk) on two threads, then OpenSTA at the slow and fast Liberty
+# corners with a 5 % derate, the router's DRC count and the antenna check
+# (about 4 minutes); build/flow. The same script is the sign-off's bench
+# `flow`.
+flow:
+	bash flow/run.sh

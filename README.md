@@ -122,6 +122,13 @@ draws the OTA, then `signoff run` on every configuration in signoff/):
 
     .ci/run
 
+The load-code search logic: `make logic` (its reset test in Icarus and its
+self-checking bench in Verilator, about 2.5 minutes) and `make flow` (the
+stock OpenROAD flow and its slack, DRC and antenna report, about 4 minutes);
+both are sign-off benches too (`logic`, `flow`). Until the real-number model
+exists, the logic bench runs around a test-only stand-in
+(tests/cases/xo_standin.sv) and says so.
+
 Outside CI: `make crossings` (each block's shortest bench at the crossings
 of the specification's ranges; docs/crossings.md), `make pushing-tran` (the
 settled frequency at VDD 0.55-0.70 V from fixed-step transients) and
@@ -134,7 +141,10 @@ The project needs the machine's `signoff` command (the sign-off tool: it runs
 the benches at the corners, with mismatch and planted faults, and holds each
 figure to the specification's limits), ngspice 45 with the IHP SG13G2 kit
 under `$PDK_ROOT`, KLayout (the OTA's layout script and the project's own
-rule deck), and Python 3 with the packages in requirements.txt. The
+rule deck), Verilator 5 and Icarus Verilog (the search logic's bench and
+reset test), OpenROAD-flow-scripts under `$FLOW_HOME` with its ihp-sg13g2
+platform, Yosys and OpenROAD (the logic's flow), and Python 3 with the
+packages in requirements.txt. The
 last line of `signoff run` is the verdict: only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in
 signoff/pending, which CI prints.
@@ -144,8 +154,10 @@ signoff/pending, which CI prints.
 | Folder | What |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block; `sawxo_top.sp` joins them (the load bank is typed out by scripts/gen_load_bank.py) |
-| benches/ | plain ngspice decks, one a bench; `xtal.inc` is the crystal's bench model, `top_env.inc` the whole circuit's surroundings |
-| scripts/ | the project's measurements (zero-reactance point, envelope, clock ratio, squarer start-up) run after the decks, and the bank generator |
+| benches/ | plain ngspice decks, one a bench; `xtal.inc` is the crystal's bench model, `top_env.inc` the whole circuit's surroundings; `trim_tb.sv` and `trim_reset_tb.sv`, the search logic's bench and reset test |
+| scripts/ | the project's measurements (zero-reactance point, envelope, clock ratio, squarer start-up) run after the decks, the bank generator, the logic bench's runner (`logic_run.py`) and the flow's report reader (`flow_report.py`) |
+| rtl/ | `sawxo_trim.sv`, the production load-code search (synthesisable SystemVerilog) |
+| flow/ | the search logic through OpenROAD-flow-scripts: `run.sh`, `config.mk`, `constraint.sdc`, the report `report.tcl` (build/flow, never committed) |
 | layout/ | `sawxo_ota.py`, the klayout.db script that draws the OTA (`make layout`: build/gds/sawxo_ota.gds, never committed), and the script of its PNG |
 | rules/ | `sawxo_own.drc`, the project's own KLayout rules (LU.b, wide-metal spacing) |
 | signoff/ | `sawxo.toml` (benches, cells, own rows, faults), `sawxo_ota.toml` (the drawn OTA: DRC, LVS, one row), the copied locked limits, `pending` |

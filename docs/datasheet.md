@@ -74,8 +74,7 @@ at tt, loadcode bench) and the frequency lies lower, most at small loads:
 at tt code 0 moves from +94.3 to +36.8 ppm, code 128 from -3.0 to
 -16.8 ppm, code 255 from -40.6 to -45.2 ppm. A crystal within +/-20 ppm of
 nominal stays in range at critical gm at every corner. The load-code
-search (not built yet) must count after the amplitude has settled
-(signoff/pending `search`).
+search (Trim procedure) counts after the amplitude has settled.
 
 ## Oscillation
 
@@ -106,4 +105,42 @@ tt 0.55/0.70 V); the clock is valid once the oscillation has grown past
 ## Trim procedure
 
 Set the bias code to 8 (characterization may move it), then run the
-production load-code search: not built yet (signoff/pending `search`).
+production load-code search, rtl/sawxo_trim.sv, clocked by the tester's
+10 MHz reference (clk_ref) and counting CLK_OUT (xo_clk, synchronised by
+two flops):
+
+1. Reset (rst_n low, asynchronous): LOAD = 128, done low.
+2. Start (a rising edge of start, a pulse or a held level; a new edge
+   restarts the search): LOAD = 128, then wait 65,536 crystal cycles
+   (2.0 s) for the amplitude to settle.
+3. For each bit from 7 down to 0: set it (bit 7 is already set), wait
+   4,096 crystal cycles (125 ms: the codestep row bounds the recovery after
+   the MSB switches at 100 ms, 66.0 ms worst at ss_cold), then count clk_ref
+   cycles over 8,192 crystal cycles (0.25 s; nominal 2,500,000 at
+   32,768.000 Hz, 0.4 ppm a count); keep the bit if the count is below
+   nominal (the crystal runs fast: more load).
+4. Count again, each after the 125 ms wait, at the final code c and at c-1
+   and c+1 (inside 0..255), and keep the code whose count is closest to
+   nominal (c on a tie).
+5. done high; LOAD held until the next start. About 6.0 s after the first
+   CLK_OUT edge.
+
+A crystal that the bank cannot reach ends at code 0 (slow at every code) or
+255 (fast at every code), with done. If CLK_OUT stops or never starts, a
+time-out ends the search with done high and LOAD = 128: 6.0 s in the settle
+phase (the 2.0 s settle plus up to about 1 s of start-up, twice over), and
+twice the nominal length of a wait or count.
+
+The logic's bench (`make logic`, sign-off bench `logic`) runs the search
+around a test-only stand-in for the oscillator's model (the real-number
+model is not built yet): nine crystals from -20 to +20 ppm end within
+0.29 ppm of nominal at the critical gm, each at the best code or next to
+it; -60 and +60 ppm crystals end at 0 and 255; a dead CLK_OUT ends at 128;
+no output is unknown after reset in Icarus (`signoff sim
+signoff/sawxo.toml logic`, 2026-12-25, commit 3308a79; the figures are the
+stand-in's, not the circuit's). Through the stock OpenROAD flow on
+ihp-sg13g2 (`signoff sim` of bench `flow`, same date and commit; the routed
+layout with the flow's own extraction): 105 flip-flops, 14,909 um2 of
+cells in a 57,080 um2 die; no routing DRC or antenna violation; worst slack
+with a 5 % derate at the slow and fast Liberty corners 77.27 ns setup
+(100 ns clock) and 0.141 ns hold.

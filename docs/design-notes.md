@@ -544,3 +544,25 @@ schematic (the OTA extracted once its layout joined), 2026-12-25.
   other and against the other metal's edges, once each (test m1_wide_both).
 - **Unmerged shapes gave repeated markers.** Symptom: one N+ area drawn as
   overlapping shapes gave three markers. Fix: every input layer is merged.
+
+## Search logic (rtl/sawxo_trim.sv, flow/)
+
+- **Hold repair ran out of buffers.** Symptom: the first `make flow`
+  stopped in clock-tree synthesis with RSZ-0060 (max buffer count): 103
+  endpoints at up to -0.377 ns of hold slack, 212 hold buffers inserted,
+  even between the synchroniser's two flops. Cause: the constraints' 0.5 ns
+  clock uncertainty, meant for setup, applied to hold as well: every
+  flop-to-flop path needed 0.6 ns with the 0.1 ns hold margin. Fix: 0.5 ns
+  for setup and 0.05 ns for hold (the tree's skew is in the propagated
+  clock): no buffer for hold, worst hold slack 0.141 ns at the fast corner
+  with the 5 % derate (flow bench).
+- **An out-of-range crystal was within the stand-in's reach.** Symptom:
+  the logic bench's +60 ppm crystal ended at code 175, not 255, and the
+  bench failed it as "within the bank's reach". Cause: the stand-in's first
+  frequency law (+40 ppm at code 0 to -79.5 ppm at 255) reached further than
+  the bank does at the critical gm (+25 to +50 ppm at code 0, -36 to
+  -52 ppm at 255, loadcode bench). Fix: the stand-in's law fitted to that
+  reach (+40 to -45 ppm, steps 0.52 to 0.15 ppm); the out-of-range crystals
+  are -60 and +60 ppm, beyond the bank's reach at every corner (+/-35 ppm
+  would be within it at tt and ff_hot), and the bench still fails a case
+  that the bank can reach.

@@ -24,8 +24,8 @@ other blocks are schematic.
 | R8 | Rneg margin and a 0.55 V stack at ss_cold | stacks at ss_cold in each block's header, read from the `ota` and `dac` benches at ss_cold (operating points by continuation in the supply); rneg row at ss_cold | met: least stack slack 32 mV at ss_cold (OTA bench), 82.5 at tt, 74.8 at ff_hot; rneg 328.4 kOhm at ss_cold, 270.1 at ff_hot |
 | R9 | PPF multiplies mismatch | ppf_loop and ppf_loop_mismatch rows (bench `ppf`, operating point by continuation in the supply); rneg_mismatch row | met: alpha 0.587 / 0.588 / 0.482 at tt / ss_cold / ff_hot, 0.554-0.616 over the mismatch samples; rneg_mismatch >= 295 kOhm |
 | R10 | Input body-source junction rectifies at the peaks | bench `osc` prints xout_dc_shift_mv at every corner | measured: XOUT DC shift -5.9 / +4.6 / -4.4 mV at tt / ss_cold / ff_hot (osc), -10.4 / -5.1 / -4.9 mV at the settled amplitude (oscsettle); the limiter keeps the input junction's swing inside its window (L3) |
-| S1 | In oscillation the bank can't trim a -20 ppm crystal at slow capacitors (critical Gm), yet every row passes | Held for the plan: the Pierce equation gives +15.3 ppm at code 0, ss_cold, critical Gm. Bank re-sized to 9.8 pF + 49 fF. The loadcode bench finds the frequency at codes 0, 128 and 255 with the gm cut to its critical value, from the two-port's Z matrix (rows trim_critical_lo >= +20 ppm, trim_critical_hi <= -20 ppm): code 0 at +37.3 ppm (tt) and +50.6 ppm (ff_hot), code 255 at -44.9 and -36.4 ppm | fixed at every corner: code 0 at critical gm +36.8 / +25.3 / +50.4 ppm, code 255 -45.2 / -52.3 / -36.4 ppm (tt / ss_cold / ff_hot); the search at critical Gm is not built (signoff/pending `search`) |
-| S2 | The search counts before the amplitude settles, so the gm pull can keep a wrong bit | The rule (wait about 2 s of crystal cycles before the first count, and an envelope-sized wait after each code change; amplitude-dependent Gm and envelope in the search bench's model) is written into the pending row of the search logic | not built (signoff/pending `search`) |
+| S1 | In oscillation the bank can't trim a -20 ppm crystal at slow capacitors (critical Gm), yet every row passes | Held for the plan: the Pierce equation gives +15.3 ppm at code 0, ss_cold, critical Gm. Bank re-sized to 9.8 pF + 49 fF. The loadcode bench finds the frequency at codes 0, 128 and 255 with the gm cut to its critical value, from the two-port's Z matrix (rows trim_critical_lo >= +20 ppm, trim_critical_hi <= -20 ppm): code 0 at +37.3 ppm (tt) and +50.6 ppm (ff_hot), code 255 at -44.9 and -36.4 ppm | fixed at every corner: code 0 at critical gm +36.8 / +25.3 / +50.4 ppm, code 255 -45.2 / -52.3 / -36.4 ppm (tt / ss_cold / ff_hot); the logic bench judges the searched code against the model's critical-gm frequency (3 ppm, best code or next to it), so far around the test-only stand-in (signoff/pending `logic_model`); the search_error row needs the real-number model (signoff/pending) |
+| S2 | The search counts before the amplitude settles, so the gm pull can keep a wrong bit | rtl/sawxo_trim.sv waits 65,536 crystal cycles (2.0 s) after start and 4,096 (125 ms, over the codestep row's 100 ms bound) after every code change; bench `logic` (scripts/logic_run.py, benches/trim_tb.sv) starts the model's frequency 3 ppm above its critical-gm value, decaying over 300 ms, and a 20 ms recovery after each code change, and judges the code at the critical gm | open: 0.29 ppm worst over nine crystals from -20 to +20 ppm, every code the best or next to it (`signoff sim` of bench logic, 2026-12-25), but around the test-only stand-in (signoff/pending `logic_model`) |
 | S3 | The supply-current row is read at half to three quarters of the real amplitude | Held for the plan: the osc bench at tt grows only to 1.105 of its start in 200 cycles and reads 0.854 uA. Bench `oscsettle` (benches/osc_settle.sp) brackets the start amplitude between a growing and a decaying envelope (five 60-cycle trials) and reads the current in a run started inside the bracket: 1.147 uA at tt, XIN about 0.4 V peak (rows idd_settled, settle_bracket, op_state_settle) | fixed: idd_settled 0.866 uA at tt at the limiter's settled amplitude (191 mV) |
 | L1 | Nodes held only at leakage level float at DC (off plates, RFB gates) | ngspice's operating point of every whole-circuit bench at every corner, with no kick, retry or rshunt: rows op_state_sweep, op_state_rneg, op_state_rneg_mismatch, op_state_pushing, op_state_osc, op_state_settle; bench `poweron` (row poweron) | fixed: off plates (PMOS sources), inner stack nodes and RFB gates (thick-oxide sinks) are bias-defined; operating points by continuation in the supply; poweron 13.2 / 37.6 / 1.5 ms at tt / ss_cold / ff_hot (limit 50) |
 | L2 | The RFB's replica detects XOUT's peaks and has no headroom cold | bench `ota`: RFB small-signal and large-signal R at every corner; rows dc_balance_settled, ota_stacks | fixed: each RFB gate sits a replica VSG under its own pin (no reference on XOUT), its bias from a thin- and a thick-oxide copy (the latter follows the input junction's hot current); sinks 35-36 mV of slack at ss_cold; settled DC balance 6.9 / 7.0 / 2.4 mV at tt / ss_cold / ff_hot |
