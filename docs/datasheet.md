@@ -144,3 +144,11 @@ layout with the flow's own extraction): 105 flip-flops, 14,909 um2 of
 cells in a 57,080 um2 die; no routing DRC or antenna violation; worst slack
 with a 5 % derate at the slow and fast Liberty corners 77.27 ns setup
 (100 ns clock) and 0.141 ns hold.
+
+![The search logic's routed layout](plots/sawxo_trim_layout.png)
+
+The routed search logic (6_final.gds of that flow run, drawn by
+`python3 layout/plot_layout.py GDS docs/plots/sawxo_trim_layout.png 700`):
+the cells sit in the middle of a loosely filled core (35 % utilisation
+asked, 37 % reached with the repair buffers) between the platform's power
+stripes.
