@@ -7,7 +7,7 @@
 # Prints violations, setup_slack_ns and hold_slack_ns (the worst over both
 # corners) through scripts/flow_report.py.
 # Works in $FLOW_WORK if set, else $SIGNOFF_DIR/flow under signoff, else
-# build/flow; emptied first.
+# build/flow; the flow's folders there are emptied first.
 # Exits non-zero when the flow or a report fails. Two threads (NUM_CORES).
 set -euo pipefail
 cd "$(dirname "$0")/.."
@@ -17,7 +17,8 @@ if [ -n "${FLOW_WORK:-}" ]; then WORK=$FLOW_WORK
 elif [ -n "${SIGNOFF_DIR:-}" ]; then WORK=$SIGNOFF_DIR/flow
 else WORK=$ROOT/build/flow; fi
 WORK=$(mkdir -p "$WORK" && cd "$WORK" && pwd)
-rm -rf "${WORK:?}"/*
+# only what the flow and this script write there
+rm -rf "$WORK"/logs "$WORK"/objects "$WORK"/reports "$WORK"/results "$WORK"/flow.log "$WORK"/report_*.log
 PLATFORM_DIR=$FLOW_HOME/platforms/ihp-sg13g2
 RESULTS=$WORK/results/ihp-sg13g2/sawxo_trim/base
 REPORTS=$WORK/reports/ihp-sg13g2/sawxo_trim/base
