@@ -7,7 +7,9 @@
 `timescale 1ps/1fs
 module model_codes;
   logic [7:0] code;
-  logic clk;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic clk;  // the clock is not used here
+  /* verilator lint_on UNUSEDSIGNAL */
 
   sawxo_xo u_xo (.load_code(code), .xo_clk(clk));
 

@@ -107,6 +107,7 @@ module sawxo_xo (input logic [7:0] load_code, output logic xo_clk);
   /* verilator lint_on UNUSEDSIGNAL */
 
   int  mode = MODE_ENV;
+  bit  ready = 1'b0;                      // parameters read, first code solved
   real lm, cm, rm;                        // motional arm of this crystal
   real s_now = 1.0;                       // Gm / gm in force
   real f_ss_c [256];
@@ -382,11 +383,12 @@ module sawxo_xo (input logic [7:0] load_code, output logic xo_clk);
   // Present frequency and the public figures for the present code
   task automatic update_code();
     int c;
-    real f, r, sc;
+    real f, sc, zr;
+    real r_unused, x_unused;   // outputs not needed here
     c = int'(load_code);
     if ($isunknown(load_code)) return;
     if (!ok_ss[c]) begin
-      solve_f(c, 1.0, 0.0, f, r);
+      solve_f(c, 1.0, 0.0, f, r_unused);
       f_ss_c[c] = f;
       ok_ss[c] = 1;
     end
@@ -409,12 +411,12 @@ module sawxo_xo (input logic [7:0] load_code, output logic xo_clk);
       end
       default: begin
         s_now = s_of_amp(amp_v, gm_crit_ratio);
-        solve_f(c, s_now, freq_hz, f, r);
+        solve_f(c, s_now, freq_hz, f, r_unused);
         freq_hz = f;
       end
     endcase
-    solve_f(c, s_now, freq_hz, f, r);
-    rneg_ohm = r;
+    reactance(freq_hz, c, s_now, x_unused, zr);
+    rneg_ohm = -zr;
   endtask
 
   // Envelope step over dt seconds at the present code
@@ -456,40 +458,38 @@ module sawxo_xo (input logic [7:0] load_code, output logic xo_clk);
     wait (!$isunknown(load_code));
     /* verilator lint_on WAITCONST */
     update_code();
-    fork
-      forever begin
-        @(load_code);
-        update_code();
-      end
-      begin
-        t_ref = 0.0;
-        f_run = freq_hz;
+    ready = 1'b1;
+    // edges
+    t_ref = 0.0;
+    f_run = freq_hz;
+    n_half = 0;
+    t_env = 0.0;
+    ncyc = 0;
+    forever begin
+      if (freq_hz != f_run) begin
+        t_ref = t_ref + n_half * 0.5 / f_run;
         n_half = 0;
-        t_env = 0.0;
-        ncyc = 0;
-        forever begin
-          if (freq_hz != f_run) begin
-            t_ref = t_ref + n_half * 0.5 / f_run;
-            n_half = 0;
-            f_run = freq_hz;
-          end
-          n_half++;
-          t_edge = t_ref + n_half * 0.5 / f_run;
-          /* verilator lint_off ZERODLY */
-          #(t_edge * 1e12 - $realtime);
-          /* verilator lint_on ZERODLY */
-          xo_clk = ~xo_clk;
-          if (xo_clk && mode == MODE_ENV) begin
-            ncyc++;
-            if (ncyc == ENV_CYCLES) begin
-              envelope_step(t_edge - t_env);
-              t_env = t_edge;
-              ncyc = 0;
-            end
-          end
+        f_run = freq_hz;
+      end
+      n_half++;
+      t_edge = t_ref + n_half * 0.5 / f_run;
+      /* verilator lint_off ZERODLY */
+      #(t_edge * 1e12 - $realtime);
+      /* verilator lint_on ZERODLY */
+      xo_clk = ~xo_clk;
+      if (xo_clk && mode == MODE_ENV) begin
+        ncyc++;
+        if (ncyc == ENV_CYCLES) begin
+          envelope_step(t_edge - t_env);
+          t_env = t_edge;
+          ncyc = 0;
         end
       end
-    join
+    end
   end
+
+  // a new load code takes effect at once
+  always @(load_code)
+    if (ready) update_code();
 
 endmodule

@@ -433,23 +433,29 @@ def run_model(folder, params, gm="ss", extra=()):
 
 
 def read_model_codes(path):
-    pat = re.compile(r"MODEL code (\d+) f_hz (\S+) f_crit_hz (\S+) gm_crit_ratio (\S+) rneg_ohm (\S+)\s*$")
-    out = {}
+    """The lines of benches/model_codes.sv in a log: {code: (f_hz,
+    f_crit_hz, gm_crit_ratio, rneg_ohm)}, all 256 codes."""
     if not os.path.isfile(path):
         raise xm.MeasError(f"{path}: missing")
     with open(path) as fh:
-        for ln in fh:
-            m = pat.match(ln.strip())
-            if m:
-                try:
-                    vals = tuple(float(m.group(i)) for i in range(2, 6))
-                except ValueError:
-                    raise xm.MeasError(f"{path}: not a number: {ln.strip()}")
-                if not all(math.isfinite(v) for v in vals):
-                    raise xm.MeasError(f"{path}: not finite: {ln.strip()}")
-                out[int(m.group(1))] = vals
+        return read_model_codes_from_text(fh.read(), path)
+
+
+def read_model_codes_from_text(text, where="model output"):
+    pat = re.compile(r"MODEL code (\d+) f_hz (\S+) f_crit_hz (\S+) gm_crit_ratio (\S+) rneg_ohm (\S+)\s*$")
+    out = {}
+    for ln in text.splitlines():
+        m = pat.match(ln.strip())
+        if m:
+            try:
+                vals = tuple(float(m.group(i)) for i in range(2, 6))
+            except ValueError:
+                raise xm.MeasError(f"{where}: not a number: {ln.strip()}")
+            if not all(math.isfinite(v) for v in vals):
+                raise xm.MeasError(f"{where}: not finite: {ln.strip()}")
+            out[int(m.group(1))] = vals
     if sorted(out) != list(range(256)):
-        raise xm.MeasError(f"{path}: {len(out)} codes, 256 expected")
+        raise xm.MeasError(f"{where}: {len(out)} codes, 256 expected")
     return out
 
 
