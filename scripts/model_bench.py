@@ -19,9 +19,18 @@ SIGNOFF_NETLIST set; every file is written in SIGNOFF_DIR:
 3. The model (Icarus) at every code: benches/model_codes.sv, +gm=ss.
 4. The transistors' reference: benches/model_ref.sp, the whole circuit
    swept at codes 0, 255 and each bit alone; each zero of
-   Im(Z_motional + Z) with the same motional arm (xomeas.zero_reactance).
+   Im(Z_motional + Z) with the same motional arm (xomeas.zero_reactance),
+   and at codes 0 and 255 the frequency at the critical Gm
+   (xomeas.zero_reactance_critical).
 5. Prints freq_err_max_ppm (worst |model - transistors| over those codes,
-   small-signal gm) and figures beside it.
+   small-signal gm; freq_err_code is that code), f_codeN_ppm and
+   f_codeN_model_ppm (codes 0 and 255, transistors and model),
+   f_codeN_crit_ppm and f_codeN_crit_model_ppm (the same at the critical
+   Gm), freq_crit_err_max_ppm, gm_crit_ratio_codeN (the model's critical Gm
+   over the small-signal gm), gm_us and go_us (the sustaining two-port's
+   Re(y21 - y12) and Re y22), amp_settled_mv (the envelope's settled XIN
+   amplitude) and op_offset_mv (|XIN - XOUT| at the sustain deck's
+   operating point). Each run also leaves model_compare.csv.
 
 Exits non-zero when a simulation fails or a file is missing or garbled.
 """
@@ -40,6 +49,7 @@ sys.path.insert(0, HERE)
 import xomeas as xm  # noqa: E402
 
 REF_CODES = [0, 1, 2, 4, 8, 16, 32, 64, 128, 255]
+CRIT_CODES = [0, 255]
 BIT_CODES = [1 << k for k in range(8)]
 PINS = ("xin", "xout")
 AMP_CODE = 128          # the code of the settled-amplitude estimate (osc benches)
@@ -470,12 +480,19 @@ def freq_err(model_hz, ref_hz, codes):
 
 
 def reference(folder, xtal):
-    """Zero-reactance frequency of each reference sweep ref_cCODE.txt."""
-    out = {}
+    """Zero-reactance frequency of each reference sweep ref_cCODE.txt, and
+    at CRIT_CODES the frequency at the critical Gm from the Z matrix
+    (ref_zm1_cCODE.txt, ref_zm2_cCODE.txt). Returns ({code: f}, {code: f})."""
+    arm = (xtal["xtal_lm"], xtal["xtal_cm"], xtal["xtal_rm"])
+    out, crit = {}, {}
     for c in REF_CODES:
         f, z = xm.read_z(os.path.join(folder, f"ref_c{c}.txt"))
-        out[c] = xm.zero_reactance(f, z, xtal["xtal_lm"], xtal["xtal_cm"], xtal["xtal_rm"])[0]
-    return out
+        out[c] = xm.zero_reactance(f, z, *arm)[0]
+    for c in CRIT_CODES:
+        f, *zm = xm.read_zmatrix(os.path.join(folder, f"ref_zm1_c{c}.txt"),
+                                 os.path.join(folder, f"ref_zm2_c{c}.txt"))
+        crit[c] = xm.zero_reactance_critical(f, *zm, *arm)[0]
+    return out, crit
 
 
 def read_count(path):
@@ -551,7 +568,7 @@ def main():
         nfalse = read_count(os.path.join(folder, "ref_false.txt"))
         if nfalse != 0:
             raise xm.MeasError(f"reference: {nfalse} sweeps read as loss (a false operating point)")
-        ref = reference(folder, xtal)
+        ref, ref_crit = reference(folder, xtal)
     except (xm.MeasError, OSError) as e:
         print(f"model_bench: {e}", file=sys.stderr)
         return 1
@@ -563,14 +580,17 @@ def main():
         for c in REF_CODES:
             pm, pr = float(xm.ppm(model[c][0])), float(xm.ppm(ref[c]))
             fh.write(f"{c},{pm:.5f},{pr:.5f},{pm - pr:.5f}\n")
+    crit_err, crit_worst = freq_err({c: v[1] for c, v in model.items()}, ref_crit, CRIT_CODES)
     print(f"freq_err_max_ppm = {err:.4f}")
     print(f"freq_err_code = {worst}")
     for c in (0, 255):
-        print(f"f_code{c}_model_ppm = {float(xm.ppm(model[c][0])):.4f}")
         print(f"f_code{c}_ppm = {float(xm.ppm(ref[c])):.4f}")
-    for c in (0, 255):
-        print(f"f_code{c}_crit_ppm = {float(xm.ppm(model[c][1])):.4f}")
+        print(f"f_code{c}_model_ppm = {float(xm.ppm(model[c][0])):.4f}")
+    for c in CRIT_CODES:
+        print(f"f_code{c}_crit_ppm = {float(xm.ppm(ref_crit[c])):.4f}")
+        print(f"f_code{c}_crit_model_ppm = {float(xm.ppm(model[c][1])):.4f}")
         print(f"gm_crit_ratio_code{c} = {model[c][2]:.5f}")
+    print(f"freq_crit_err_max_ppm = {crit_err:.4f}")
     print(f"gm_us = {(prm['y21_g'] - prm['y12_g']) * 1e6:.4f}")
     print(f"go_us = {prm['y22_g'] * 1e6:.5f}")
     print(f"amp_settled_mv = {prm['amp_settled_v'] * 1e3:.2f}")
