@@ -68,11 +68,15 @@
 //     A_set is the model bench's estimate from the limiter sawxo_alim (its
 //     DC current-voltage curve, simulated at the corner, as a describing-
 //     function conductance across the pins that brings Rneg down to Rm at
-//     code 128). Start: A = 20 uV (about sqrt(kT/C) of a 10 pF node at
-//     27 C). A is stepped every 16 crystal cycles, exactly for a constant
-//     rate over the step: A <- A exp(rate dt). The frequency follows s(A).
-//     In the other modes amp_v stays at A_set.
-//   xo_clk: starts low and toggles at the present frequency. Edges are
+//     code 128). That estimate leaves out the OTA's own compression; it
+//     reads 132 / 168 / 99 mV at tt / ss_cold / ff_hot, where the oscsettle
+//     bench's transients settle at 158 / 201 / 100 mV. Start: A = 20 uV
+//     (about sqrt(kT/C) of a 10 pF node at 27 C). A is stepped every 16
+//     crystal cycles, exactly for a constant rate over the step:
+//     A <- A exp(rate dt). The frequency follows s(A). In the other modes
+//     amp_v stays at A_set.
+//   xo_clk: starts low and toggles at the present frequency from the start,
+//     at any amplitude (the squarer's start threshold is not modelled). Edges are
 //     placed from an accumulated phase: the n-th half period after the last
 //     change of frequency falls at t_ref + n / (2 f), so rounding to the
 //     time step (1 fs) does not accumulate. A new load code or envelope
