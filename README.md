@@ -122,6 +122,13 @@ draws the OTA, then `signoff run` on every configuration in signoff/):
 
     .ci/run
 
+The real-number model against the transistors at one corner (block
+simulations, the model's parameter file, the model in Icarus, and the whole
+circuit's zero-reactance frequency at codes 0, 255 and each bit; about 15 s
+at tt, 50 s at ss_cold; needs `make layout` first):
+
+    signoff sim signoff/sawxo.toml model --corner tt --samples 0
+
 Outside CI: `make crossings` (each block's shortest bench at the crossings
 of the specification's ranges; docs/crossings.md), `make pushing-tran` (the
 settled frequency at VDD 0.55-0.70 V from fixed-step transients) and
@@ -134,7 +141,8 @@ The project needs the machine's `signoff` command (the sign-off tool: it runs
 the benches at the corners, with mismatch and planted faults, and holds each
 figure to the specification's limits), ngspice 45 with the IHP SG13G2 kit
 under `$PDK_ROOT`, KLayout (the OTA's layout script and the project's own
-rule deck), and Python 3 with the packages in requirements.txt. The
+rule deck), Icarus Verilog and Verilator (the real-number model and its tests), and
+Python 3 with the packages in requirements.txt. The
 last line of `signoff run` is the verdict: only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in
 signoff/pending, which CI prints.
@@ -145,7 +153,8 @@ signoff/pending, which CI prints.
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block; `sawxo_top.sp` joins them (the load bank is typed out by scripts/gen_load_bank.py) |
 | benches/ | plain ngspice decks, one a bench; `xtal.inc` is the crystal's bench model, `top_env.inc` the whole circuit's surroundings |
-| scripts/ | the project's measurements (zero-reactance point, envelope, clock ratio, squarer start-up) run after the decks, and the bank generator |
+| model/ | `sawxo_xo.sv`, the SystemVerilog real-number model of the oscillator with its crystal (Icarus and Verilator), fed by the parameter file that the model bench writes at each corner |
+| scripts/ | the project's measurements (zero-reactance point, envelope, clock ratio, squarer start-up) run after the decks, the model bench (`model_bench.py`) and the bank generator |
 | layout/ | `sawxo_ota.py`, the klayout.db script that draws the OTA (`make layout`: build/gds/sawxo_ota.gds, never committed), and the script of its PNG |
 | rules/ | `sawxo_own.drc`, the project's own KLayout rules (LU.b, wide-metal spacing) |
 | signoff/ | `sawxo.toml` (benches, cells, own rows, faults), `sawxo_ota.toml` (the drawn OTA: DRC, LVS, one row), the copied locked limits, `pending` |

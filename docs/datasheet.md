@@ -7,8 +7,9 @@ output cascodes) is drawn and every figure below comes from simulations of
 its extracted netlist together with the other blocks' schematics, from
 `signoff run signoff/sawxo.toml` in the clean-clone CI run of commit bdb430f
 on 2026-12-25 (the README's table), unless a line says otherwise. What is
-not met is in signoff/pending; the load-code search logic and the
-real-number model are not built.
+not met is in signoff/pending; the load-code search logic is not built.
+The real-number model (model/sawxo_xo.sv) meets the transistors' frequency
+within 0.0025 ppm at every corner (section Real-number model).
 
 ## Pins
 
@@ -107,3 +108,27 @@ tt 0.55/0.70 V); the clock is valid once the oscillation has grown past
 
 Set the bias code to 8 (characterization may move it), then run the
 production load-code search: not built yet (signoff/pending `search`).
+
+## Real-number model
+
+model/sawxo_xo.sv models the oscillator with its crystal for the load-code
+search: the crystal's motional arm, C0 and board capacitances, the
+sustaining circuit as its measured two-port and each load bank as its
+code-0 admittance plus each bit's on and off admittance, all simulated at
+the corner by the model bench (scripts/model_bench.py). It gives the
+frequency at the small-signal gm, at the critical Gm, or along an assumed
+amplitude envelope from start-up. Against the whole circuit's
+zero-reactance frequency (`signoff sim signoff/sawxo.toml model` at each
+corner, not yet in a whole run):
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| Worst model error, codes 0, 255 and each bit, small-signal gm | 0.0010 ppm | 0.0006 ppm | 0.0025 ppm | <= 1 ppm |
+| Worst model error at the critical Gm, codes 0 and 255 | 0.0001 ppm | 0.0002 ppm | 0.0021 ppm | - |
+| Code 0, small-signal gm (model) | +88.32 ppm | +69.45 ppm | +104.18 ppm | - |
+| Code 255, small-signal gm (model) | -41.83 ppm | -48.91 ppm | -31.99 ppm | - |
+| Code 0 / 255 at the critical Gm (model) | +34.40 / -45.89 ppm | +26.41 / -52.06 ppm | +48.06 / -37.08 ppm | - |
+| Critical Gm over gm, code 0 / 255 | 0.057 / 0.173 | 0.060 / 0.202 | 0.078 / 0.198 | - |
+| Settled XIN amplitude, the envelope's estimate (limiter only) | 132 mV | 168 mV | 99 mV | - |
+| Bench CPU time | 18 s | 48 s | 13 s | - |
+

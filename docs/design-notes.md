@@ -531,6 +531,39 @@ schematic (the OTA extracted once its layout joined), 2026-12-25.
   of wiring on A and B. Fix: CFF 11u square (~185 fF): -0.52 deg at tt,
   extracted.
 
+## Real-number model (model/sawxo_xo.sv) and its bench
+
+- **Icarus crashed reading the parameter file.** Symptom: vvp (Icarus 13)
+  ended with a segmentation fault at the first key. Cause: `.atoreal()`
+  called on an element of a string array, and a byte cast to a string in
+  a concatenation, crash vvp. Fix: the tokens are scalar strings cut with
+  `substr`.
+- **A key split at its letter r.** Symptom: `xtal_rm = ...` read as four
+  tokens. Cause: Icarus takes the literal "\r" as "r", so the whitespace
+  test split at every r. Fix: whitespace compared as byte codes (32, 9,
+  10, 13).
+- **Verilator could not compile the model's fork.** Symptom: Verilator
+  5.046 (--binary --timing) wrote C++ that did not compile
+  (`__Vfork_1__sync` not declared) for a fork of two forever blocks in
+  the initial block. Fix: the edge loop stays in the initial block and a
+  new load code is taken by an always block.
+- **A swapped gm sign moves the frequency little.** Found by the model's
+  tests: with the architecture's ideal parts (11.6 pF a node, 6.4 uS) the
+  frequency moves only 3.5 ppm when gm changes sign, as the gm pull through
+  C0 is mostly even in gm. A gm of the wrong sign shows at once in Rneg,
+  which turns negative; the test holds both.
+- **The 1 ppm row read as a unit slip.** Symptom: signoff left model_match
+  "not measured" at 0.0006 ppm ("seems not to be printed in ppm"). Cause:
+  the model is the same small-signal circuit split into its blocks, so it
+  meets the transistors to a few thousandths of a ppm. Fix: the bench's
+  as_printed lists freq_err_max_ppm.
+- **The envelope's settled amplitude is an estimate.** The model bench
+  takes it from the limiter's DC curve as a describing-function
+  conductance across the pins (the OTA's own compression left out): 132 /
+  168 / 99 mV at tt / ss_cold / ff_hot, against 158 / 201 / 100 mV from the
+  oscsettle bench's transients. It sets only the envelope's end, not a
+  frequency that a row reads.
+
 ## Own rule deck (rules/sawxo_own.drc)
 
 - **LU.b by whole shapes passes a far end.** Symptom: a long N+ area whose

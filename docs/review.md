@@ -17,7 +17,7 @@ other blocks are schematic.
 | R1 | Bank sized without the gm pull through C0 | loadcode rows (bench `loadcode`, benches/zsweep.sp, every corner); bank sizing from the Pierce equation in docs/design-notes.md (load bank); crossings run | met at every corner: steps <= 1.47 ppm, range >= 116.6 ppm; at critical gm code 0 >= +25.3 ppm (ss_cold), code 255 <= -36.4 ppm (ff_hot); crossings not run (signoff/pending `crossings`) |
 | R2 | Off-bit holder on the code line conducts | bench `bank`: each bit's on and off C and G at every corner; load_step, load_monotonic and load_monotonic_mismatch rows | fixed: the off plate is held by a bias-defined PMOS source (0.6u/4u units: their mismatch set the carries' steps) and the stack's inner nodes by thick-oxide sinks (L1); leftover <= 7.0 fF, leakage <= 5.1 nA; smallest step 0.145 ppm, 0.143 ppm over 8 mismatch samples |
 | R3 | gm drifts with VDD | bench `ota`: gm_ratio (gm at 0.70 V over 0.55 V) per corner; pushing row at codes 0, 128, 255; `make pushing-tran` (settled frequency from transients) | open: gm ratio 1.015 / 1.022 / 1.013 at tt / ss_cold / ff_hot (met, cascoded output sinks); pushing 3.01 ppm at tt and 2.52 at ff_hot, at ss_cold one VDD point of the sweep fell to a false operating point (signoff/pending `pushing`) |
-| R4 | Model with a real gm misses by ppm | model_match row, the model fed with the measured two-port | not built: the real-number model does not exist yet (signoff/pending `model`) |
+| R4 | Model with a real gm misses by ppm | model_match row (bench `model`, scripts/model_bench.py): the model model/sawxo_xo.sv fed with the sustaining two-port (y11, y12, y21, y22 as G + jwC, OTA, RFB, limiter and squarer input with their bias), each bank's code-0 admittance and each bit's on and off C and G, all simulated at the run's corner, held to the whole circuit's zero-reactance frequency at codes 0, 255 and each bit; tests/test_model.py (ideal parts reproduce the closed-form Pierce frequency within 0.01 ppm, a swapped gm sign and a doubled capacitance are caught); planted fault model_c0_twice | met: freq_err_max_ppm 0.0010 / 0.0006 / 0.0025 ppm at tt / ss_cold / ff_hot, and 0.0001 / 0.0002 / 0.0021 ppm at the critical Gm at codes 0 and 255 (`signoff sim ... model` at each corner, not yet in a whole run); the fault reads 15.9 ppm at tt |
 | R5 | Start-up run from the model amplitude measures the model's error | startup row (bench `osc`: Lm current started at 0.6 of the amplitude estimate, envelope on the motional current, trapezoidal integration, fixed maximum step); tests/test_xomeas.py: a passive crystal reads 0.988 (synthetic and in ngspice), a growing one above 1 | open: startup 1.072 at tt and 1.068 at ss_cold from 0.6 of the designed 190 mV; at ff_hot the osc transient stops at 4.8 ms with timestep too small (signoff/pending); the envelope tests pass (the start current now ramps off over 10 ns) |
 | R6 | Current-mirror level shifter draws static current | bench `osc` prints the VDDH current apart (idd_vddh_ua); idd row; bench `duty` prints ils_na | met: the level shifter averages 25.2 / 13.8 / 51.4 nA at tt / ss_cold / ff_hot (limit 75; reference branch limited to <= 76 nA while on); idd 0.813 uA at tt |
 | R7 | OTA current cannot give 6.5 uS at 70 C | bench `ota`: gm_us and ota_current_na per corner; rneg row at every corner at the worst trimming code | met: gm 5.29 uS at ff_hot (extracted OTA); rneg 322.2 / 311.3 / 265.5 kOhm at tt / ss_cold / ff_hot at the binding code |
@@ -25,7 +25,7 @@ other blocks are schematic.
 | R9 | PPF multiplies mismatch | ppf_loop and ppf_loop_mismatch rows (bench `ppf`, operating point by continuation in the supply); rneg_mismatch row | met: alpha 0.587 / 0.588 / 0.482 at tt / ss_cold / ff_hot, 0.554-0.616 over the mismatch samples; rneg_mismatch >= 295 kOhm |
 | R10 | Input body-source junction rectifies at the peaks | bench `osc` prints xout_dc_shift_mv at every corner | measured: XOUT DC shift -5.9 / +4.6 / -4.4 mV at tt / ss_cold / ff_hot (osc), -10.4 / -5.1 / -4.9 mV at the settled amplitude (oscsettle); the limiter keeps the input junction's swing inside its window (L3) |
 | S1 | In oscillation the bank can't trim a -20 ppm crystal at slow capacitors (critical Gm), yet every row passes | Held for the plan: the Pierce equation gives +15.3 ppm at code 0, ss_cold, critical Gm. Bank re-sized to 9.8 pF + 49 fF. The loadcode bench finds the frequency at codes 0, 128 and 255 with the gm cut to its critical value, from the two-port's Z matrix (rows trim_critical_lo >= +20 ppm, trim_critical_hi <= -20 ppm): code 0 at +37.3 ppm (tt) and +50.6 ppm (ff_hot), code 255 at -44.9 and -36.4 ppm | fixed at every corner: code 0 at critical gm +36.8 / +25.3 / +50.4 ppm, code 255 -45.2 / -52.3 / -36.4 ppm (tt / ss_cold / ff_hot); the search at critical Gm is not built (signoff/pending `search`) |
-| S2 | The search counts before the amplitude settles, so the gm pull can keep a wrong bit | The rule (wait about 2 s of crystal cycles before the first count, and an envelope-sized wait after each code change; amplitude-dependent Gm and envelope in the search bench's model) is written into the pending row of the search logic | not built (signoff/pending `search`) |
+| S2 | The search counts before the amplitude settles, so the gm pull can keep a wrong bit | The rule (wait about 2 s of crystal cycles before the first count, and an envelope-sized wait after each code change; amplitude-dependent Gm and envelope in the search bench's model) is written into the pending row of the search logic; the model's envelope (+gm=env: Gm(A) falls to the critical Gm at the settled amplitude, the frequency follows) is tested in tests/test_model.py | model built (the envelope settles at the critical-Gm frequency in about 1 s of crystal time at tt); search not built (signoff/pending `search`) |
 | S3 | The supply-current row is read at half to three quarters of the real amplitude | Held for the plan: the osc bench at tt grows only to 1.105 of its start in 200 cycles and reads 0.854 uA. Bench `oscsettle` (benches/osc_settle.sp) brackets the start amplitude between a growing and a decaying envelope (five 60-cycle trials) and reads the current in a run started inside the bracket: 1.147 uA at tt, XIN about 0.4 V peak (rows idd_settled, settle_bracket, op_state_settle) | fixed: idd_settled 0.866 uA at tt at the limiter's settled amplitude (191 mV) |
 | L1 | Nodes held only at leakage level float at DC (off plates, RFB gates) | ngspice's operating point of every whole-circuit bench at every corner, with no kick, retry or rshunt: rows op_state_sweep, op_state_rneg, op_state_rneg_mismatch, op_state_pushing, op_state_osc, op_state_settle; bench `poweron` (row poweron) | fixed: off plates (PMOS sources), inner stack nodes and RFB gates (thick-oxide sinks) are bias-defined; operating points by continuation in the supply; poweron 13.2 / 37.6 / 1.5 ms at tt / ss_cold / ff_hot (limit 50) |
 | L2 | The RFB's replica detects XOUT's peaks and has no headroom cold | bench `ota`: RFB small-signal and large-signal R at every corner; rows dc_balance_settled, ota_stacks | fixed: each RFB gate sits a replica VSG under its own pin (no reference on XOUT), its bias from a thin- and a thick-oxide copy (the latter follows the input junction's hot current); sinks 35-36 mV of slack at ss_cold; settled DC balance 6.9 / 7.0 / 2.4 mV at tt / ss_cold / ff_hot |
