@@ -614,3 +614,24 @@ def test_settled_amplitude_known_answer():
         mb.settled_amplitude(prm, v, 1e-9 * v ** 3, code=0)
     with pytest.raises(xm.MeasError):
         mb.settled_amplitude(prm, v[::-1], k * v[::-1] ** 3, code=0)
+
+
+def test_bench_without_its_run_folder_fails(monkeypatch, capsys):
+    for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(k, raising=False)
+    assert mb.main() == 1
+    out = capsys.readouterr()
+    assert "freq_err_max_ppm" not in out.out and "SIGNOFF_DIR" in out.err
+
+
+def test_failed_simulation_fails(tmp_path):
+    # a deck whose include is missing: ngspice reports an error, the bench
+    # must not go on
+    deck = tmp_path / "bad.sp"
+    deck.write_text("bad deck\n.include no_such_file.inc\nR1 a 0 1k\nV1 a 0 1\n"
+                    ".control\nop\n.endc\n.end\n")
+    with pytest.raises(xm.MeasError):
+        mb.run_ngspice(str(deck), str(tmp_path))
+    good = tmp_path / "good.sp"
+    good.write_text("good deck\nR1 a 0 1k\nV1 a 0 1\n.control\nop\nprint v(a)\n.endc\n.end\n")
+    mb.run_ngspice(str(good), str(tmp_path))
