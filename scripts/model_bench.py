@@ -569,18 +569,19 @@ def main():
         if nfalse != 0:
             raise xm.MeasError(f"reference: {nfalse} sweeps read as loss (a false operating point)")
         ref, ref_crit = reference(folder, xtal)
+
+        # 5. figures
+        err, worst = freq_err({c: v[0] for c, v in model.items()}, ref, REF_CODES)
+        crit_err, _ = freq_err({c: v[1] for c, v in model.items()}, ref_crit, CRIT_CODES)
     except (xm.MeasError, OSError) as e:
         print(f"model_bench: {e}", file=sys.stderr)
         return 1
 
-    # 5. figures
-    err, worst = freq_err({c: v[0] for c, v in model.items()}, ref, REF_CODES)
     with open(os.path.join(folder, "model_compare.csv"), "w") as fh:
         fh.write("code,model_ppm,transistors_ppm,diff_ppm\n")
         for c in REF_CODES:
             pm, pr = float(xm.ppm(model[c][0])), float(xm.ppm(ref[c]))
             fh.write(f"{c},{pm:.5f},{pr:.5f},{pm - pr:.5f}\n")
-    crit_err, crit_worst = freq_err({c: v[1] for c, v in model.items()}, ref_crit, CRIT_CODES)
     print(f"freq_err_max_ppm = {err:.4f}")
     print(f"freq_err_code = {worst}")
     for c in (0, 255):
