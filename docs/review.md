@@ -17,7 +17,7 @@ other blocks are schematic.
 | R1 | Bank sized without the gm pull through C0 | loadcode rows (bench `loadcode`, benches/zsweep.sp, every corner); bank sizing from the Pierce equation in docs/design-notes.md (load bank); crossings run | met at every corner: steps <= 1.47 ppm, range >= 116.6 ppm; at critical gm code 0 >= +25.3 ppm (ss_cold), code 255 <= -36.4 ppm (ff_hot); crossings not run (signoff/pending `crossings`) |
 | R2 | Off-bit holder on the code line conducts | bench `bank`: each bit's on and off C and G at every corner; load_step, load_monotonic and load_monotonic_mismatch rows | fixed: the off plate is held by a bias-defined PMOS source (0.6u/4u units: their mismatch set the carries' steps) and the stack's inner nodes by thick-oxide sinks (L1); leftover <= 7.0 fF, leakage <= 5.1 nA; smallest step 0.145 ppm, 0.143 ppm over 8 mismatch samples |
 | R3 | gm drifts with VDD | bench `ota`: gm_ratio (gm at 0.70 V over 0.55 V) per corner; pushing row at codes 0, 128, 255; `make pushing-tran` (settled frequency from transients) | open: gm ratio 1.015 / 1.022 / 1.013 at tt / ss_cold / ff_hot (met, cascoded output sinks); pushing 3.01 ppm at tt and 2.52 at ff_hot, at ss_cold one VDD point of the sweep fell to a false operating point (signoff/pending `pushing`) |
-| R4 | Model with a real gm misses by ppm | model_match row, the model fed with the measured two-port | not built: the real-number model does not exist yet (signoff/pending `model`) |
+| R4 | Model with a real gm misses by ppm | model_match row (bench `model`, scripts/model_bench.py): the model model/sawxo_xo.sv fed with the sustaining two-port (y11, y12, y21, y22 as G + jwC, OTA, RFB, limiter and squarer input with their bias), each bank's code-0 admittance and each bit's on and off C and G, all simulated at the run's corner, held to the whole circuit's zero-reactance frequency at codes 0, 255 and each bit; tests/test_model.py (ideal parts reproduce the closed-form Pierce frequency within 0.01 ppm, a swapped gm sign and a doubled capacitance are caught); planted fault model_c0_twice | met: freq_err_max_ppm 0.0010 / 0.0006 / 0.0025 ppm at tt / ss_cold / ff_hot, and 0.0001 / 0.0002 / 0.0021 ppm at the critical Gm at codes 0 and 255 (`signoff sim ... model` at each corner, not yet in a whole run); the fault reads 15.9 ppm at tt |
 | R5 | Start-up run from the model amplitude measures the model's error | startup row (bench `osc`: Lm current started at 0.6 of the amplitude estimate, envelope on the motional current, trapezoidal integration, fixed maximum step); tests/test_xomeas.py: a passive crystal reads 0.988 (synthetic and in ngspice), a growing one above 1 | open: startup 1.072 at tt and 1.068 at ss_cold from 0.6 of the designed 190 mV; at ff_hot the osc transient stops at 4.8 ms with timestep too small (signoff/pending); the envelope tests pass (the start current now ramps off over 10 ns) |
 | R6 | Current-mirror level shifter draws static current | bench `osc` prints the VDDH current apart (idd_vddh_ua); idd row; bench `duty` prints ils_na | met: the level shifter averages 25.2 / 13.8 / 51.4 nA at tt / ss_cold / ff_hot (limit 75; reference branch limited to <= 76 nA while on); idd 0.813 uA at tt |
 | R7 | OTA current cannot give 6.5 uS at 70 C | bench `ota`: gm_us and ota_current_na per corner; rneg row at every corner at the worst trimming code | met: gm 5.29 uS at ff_hot (extracted OTA); rneg 322.2 / 311.3 / 265.5 kOhm at tt / ss_cold / ff_hot at the binding code |
