@@ -7,9 +7,11 @@ search (rtl/sawxo_trim.sv).
 1. Reset test in Icarus (iverilog -g2012, benches/trim_reset_tb.sv):
    prints reset_unknown, the output bits seen unknown after reset.
 2. Self-checking bench in Verilator (--binary --timing, benches/trim_tb.sv)
-   around the oscillator model (--model, default the test-only stand-in
-   tests/cases/xo_standin.sv until model/sawxo_xo.sv exists), one run a
-   crystal (CASES), N at once. Prints one line a crystal, then
+   around the real-number model model/sawxo_xo.sv (--model) with a
+   parameter file (--params; the logic bench, which no corner bears on,
+   takes tests/cases/sawxo_xo_tt.params, a copy of the model bench's file
+   at tt; the search bench, scripts/search_bench.py, writes its own at each
+   corner), one run a crystal (CASES), N at once. Prints one line a crystal, then
    failures (failed checks of all runs, a run without its result line
    counting as one) and error_max_ppm (the largest |error| of the crystals
    within +/-20 ppm).
@@ -27,7 +29,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RTL = "rtl/sawxo_trim.sv"
 BENCH = "benches/trim_tb.sv"
 RESET_BENCH = "benches/trim_reset_tb.sv"
-STANDIN = "tests/cases/xo_standin.sv"
+MODEL = "model/sawxo_xo.sv"
+PARAMS_TT = "tests/cases/sawxo_xo_tt.params"
 
 # (name, plusargs): nine crystals within +/-20 ppm, uneven values and both
 # ends; one beyond the bank's reach at each end (the bank reaches +25 to +50
@@ -118,21 +121,55 @@ def run(cmd, log, cwd=ROOT):
     return p.stdout
 
 
+def run_bench(model, params, gm, out, j, cases):
+    """Builds the self-checking bench (Verilator) around MODEL and runs one
+    crystal a case, J at once, in OUT. Prints one line a crystal; returns
+    [(name, result dict or None)], None for a run without its result line
+    (its error printed). BenchError when the bench does not build."""
+    os.makedirs(out, exist_ok=True)
+    obj = os.path.join(out, "obj")
+    try:
+        run(["verilator", "--binary", "--timing", "--no-sched-zero-delay", "-Wno-fatal",
+             "-Wno-ZERODLY", "--top-module", "trim_tb", "-j", str(j), "-Mdir", obj,
+             "-MAKEFLAGS", "OPT_FAST=-O2 OPT_SLOW=-O1 OPT_GLOBAL=-O2",
+             BENCH, model, RTL], os.path.join(out, "bench_build.log"))
+    except BenchError as e:
+        raise BenchError(f"bench build: {e}")
+    common = [f"+gm={gm}"] + ([f"+params={params}"] if params else [])
+
+    def one(case):
+        name, plus = case
+        log = os.path.join(out, f"run_{name}.log")
+        try:
+            return name, parse_trim(run([os.path.join(obj, "Vtrim_tb")] + plus + common, log)), None
+        except BenchError as e:
+            return name, None, str(e)
+
+    with cf.ThreadPoolExecutor(max_workers=max(1, j)) as ex:
+        done = list(ex.map(one, cases))
+    results = []
+    for name, r, err in done:
+        if err:
+            print(f"logic_run: crystal {name}: {err}", file=sys.stderr)
+        else:
+            print(f"  crystal {r['xtal_ppm']:+7.2f} ppm ({r['kind']}): code {r['code']:3d}, "
+                  f"best {r['best']:3d}, error {r['error_ppm']:+.3f} ppm, done after "
+                  f"{r['done_s']:.3f} s, failed checks {r['failures']}")
+        results.append((name, r))
+    return results
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--model", default=STANDIN)
-    ap.add_argument("--params", default=None)
+    ap.add_argument("--model", default=MODEL)
+    ap.add_argument("--params", default=PARAMS_TT)
     ap.add_argument("--gm", default="env", choices=["ss", "crit", "env"])
     ap.add_argument("--out", default=os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "logic"))
     ap.add_argument("-j", type=int, default=2)
     a = ap.parse_args(argv)
     out = os.path.abspath(a.out)
     os.makedirs(out, exist_ok=True)
-    if a.model == STANDIN:
-        print(f"model: {STANDIN}, the test-only stand-in (the real-number model "
-              "model/sawxo_xo.sv is not there yet and will replace it)")
-    else:
-        print(f"model: {a.model}")
+    print(f"model: {a.model}, parameters {a.params}")
     print(f"gm: {a.gm}; crystals: {len(CASES)} runs, {a.j} at once")
 
     status = 0
@@ -147,37 +184,13 @@ def main(argv=None):
         status = 1
 
     # 2. Self-checking bench, Verilator
-    obj = os.path.join(out, "obj")
     try:
-        run(["verilator", "--binary", "--timing", "--no-sched-zero-delay", "-Wno-fatal",
-             "-Wno-ZERODLY", "--top-module", "trim_tb", "-j", str(a.j), "-Mdir", obj,
-             "-MAKEFLAGS", "OPT_FAST=-O2 OPT_SLOW=-O1 OPT_GLOBAL=-O2",
-             BENCH, a.model, RTL], os.path.join(out, "bench_build.log"))
+        results = run_bench(a.model, a.params, a.gm, out, a.j, CASES)
     except BenchError as e:
-        print(f"logic_run: bench build: {e}", file=sys.stderr)
+        print(f"logic_run: {e}", file=sys.stderr)
         return 1
-    common = [f"+gm={a.gm}"] + ([f"+params={a.params}"] if a.params else [])
-
-    def one(case):
-        name, plus = case
-        log = os.path.join(out, f"run_{name}.log")
-        try:
-            return name, parse_trim(run([os.path.join(obj, "Vtrim_tb")] + plus + common, log)), None
-        except BenchError as e:
-            return name, None, str(e)
-
-    with cf.ThreadPoolExecutor(max_workers=max(1, a.j)) as ex:
-        done = list(ex.map(one, CASES))
-    results = []
-    for name, r, err in done:
-        if err:
-            print(f"logic_run: crystal {name}: {err}", file=sys.stderr)
-            status = 1
-        else:
-            print(f"  crystal {r['xtal_ppm']:+7.2f} ppm ({r['kind']}): code {r['code']:3d}, "
-                  f"best {r['best']:3d}, error {r['error_ppm']:+.3f} ppm, done after "
-                  f"{r['done_s']:.3f} s, failed checks {r['failures']}")
-        results.append((name, r))
+    if any(r is None for _, r in results):
+        status = 1
     try:
         failures, err_max = summarize(results)
     except BenchError as e:

@@ -506,58 +506,74 @@ def read_count(path):
         return None
 
 
-def main():
+def signoff_env(tools=("ngspice", "iverilog", "vvp")):
+    """(folder, header, netlist) of a command bench's run; MeasError when
+    signoff's variables are unset or a tool is missing."""
     folder = os.environ.get("SIGNOFF_DIR")
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not (folder and header and netlist):
+        raise xm.MeasError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    for tool in tools:
+        if shutil.which(tool) is None:
+            raise xm.MeasError(f"{tool} not found")
+    return folder, header, netlist
+
+
+def block_params(folder, header, netlist):
+    """Steps 1 and 2: the block simulations at the run's corner and the
+    model's parameter file written from them. Returns (prm, path of the
+    parameter file, op_offset_mv, xtal)."""
+    with open(os.path.join(ROOT, "benches", "xtal.inc")) as fh:
+        xtal = crystal_from_inc(fh.read())
+    with open(os.path.join(ROOT, "circuits", "sawxo_top.sp")) as fh:
+        top, wires = sustain_top(fh.read())
+    with open(os.path.join(folder, "sustain_top.sp"), "w") as fh:
+        fh.write("* circuits/sawxo_top.sp without its load banks and CWXIN, CWXOUT "
+                 "(scripts/model_bench.py)\n" + top)
+    with open(os.path.join(ROOT, "benches", "top_env.inc")) as fh:
+        env = env_without_shunt(fh.read())
+    with open(os.path.join(folder, "sustain_env.inc"), "w") as fh:
+        fh.write("* benches/top_env.inc without XSH (scripts/model_bench.py)\n" + env)
+    benches = os.path.join(ROOT, "benches")
+
+    # 1. block simulations
+    deck = prepare_deck(os.path.join(benches, "model_sustain.sp"), folder, header, netlist)
+    run_ngspice(deck, folder)
+    op = read_op(os.path.join(folder, "sustain_op.txt"))
+    op_offset_mv = abs(op["v_xin"] - op["v_xout"]) * 1e3
+    if op_offset_mv > 50:
+        raise xm.MeasError(f"sustain: |XIN - XOUT| = {op_offset_mv:.1f} mV at the "
+                           "operating point: a false operating point")
+    with open(os.path.join(folder, "bank_op.inc"), "w") as fh:
+        fh.write("* the pins' DC level and the OTA's bias net, from the sustain deck\n")
+        fh.write(f".param v_xin = {op['v_xin']:.9e} v_xout = {op['v_xout']:.9e} "
+                 f"v_ibias = {op['v_ibias']:.9e}\n")
+    for name in ("model_bank.sp", "model_alim.sp"):
+        run_ngspice(prepare_deck(os.path.join(benches, name), folder, header, netlist), folder)
+
+    # 2. parameters
+    f_meas = 32768.0
+    prm = {"f_meas_hz": f_meas}
+    prm.update(xtal)
+    prm.update(wires)
+    prm.update(two_port_gc(os.path.join(folder, "sustain_z1.txt"),
+                           os.path.join(folder, "sustain_z2.txt"), f_meas))
+    prm.update(bank_gc(folder, f_meas))
+    iv = xm.read_table(os.path.join(folder, "alim_iv.txt"), need=["vd", "ia"])
+    prm["amp_settled_v"] = settled_amplitude(prm, iv["vd"], iv["ia"])
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    params = os.path.join(folder, PARAM_FILE)
+    write_params(params, prm, f"corner {corner}, VDD {os.environ.get('SIGNOFF_VDD', '?')} V, "
+                 f"{os.environ.get('SIGNOFF_TEMP', '?')} C")
+    return prm, params, op_offset_mv, xtal
+
+
+def main():
     try:
-        if not (folder and header and netlist):
-            raise xm.MeasError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-        for tool in ("ngspice", "iverilog", "vvp"):
-            if shutil.which(tool) is None:
-                raise xm.MeasError(f"{tool} not found")
-        with open(os.path.join(ROOT, "benches", "xtal.inc")) as fh:
-            xtal = crystal_from_inc(fh.read())
-        with open(os.path.join(ROOT, "circuits", "sawxo_top.sp")) as fh:
-            top, wires = sustain_top(fh.read())
-        with open(os.path.join(folder, "sustain_top.sp"), "w") as fh:
-            fh.write("* circuits/sawxo_top.sp without its load banks and CWXIN, CWXOUT "
-                     "(scripts/model_bench.py)\n" + top)
-        with open(os.path.join(ROOT, "benches", "top_env.inc")) as fh:
-            env = env_without_shunt(fh.read())
-        with open(os.path.join(folder, "sustain_env.inc"), "w") as fh:
-            fh.write("* benches/top_env.inc without XSH (scripts/model_bench.py)\n" + env)
+        folder, header, netlist = signoff_env()
+        prm, params, op_offset_mv, xtal = block_params(folder, header, netlist)
         benches = os.path.join(ROOT, "benches")
-
-        # 1. block simulations
-        deck = prepare_deck(os.path.join(benches, "model_sustain.sp"), folder, header, netlist)
-        run_ngspice(deck, folder)
-        op = read_op(os.path.join(folder, "sustain_op.txt"))
-        op_offset_mv = abs(op["v_xin"] - op["v_xout"]) * 1e3
-        if op_offset_mv > 50:
-            raise xm.MeasError(f"sustain: |XIN - XOUT| = {op_offset_mv:.1f} mV at the "
-                               "operating point: a false operating point")
-        with open(os.path.join(folder, "bank_op.inc"), "w") as fh:
-            fh.write("* the pins' DC level and the OTA's bias net, from the sustain deck\n")
-            fh.write(f".param v_xin = {op['v_xin']:.9e} v_xout = {op['v_xout']:.9e} "
-                     f"v_ibias = {op['v_ibias']:.9e}\n")
-        for name in ("model_bank.sp", "model_alim.sp"):
-            run_ngspice(prepare_deck(os.path.join(benches, name), folder, header, netlist), folder)
-
-        # 2. parameters
-        f_meas = 32768.0
-        prm = {"f_meas_hz": f_meas}
-        prm.update(xtal)
-        prm.update(wires)
-        prm.update(two_port_gc(os.path.join(folder, "sustain_z1.txt"),
-                               os.path.join(folder, "sustain_z2.txt"), f_meas))
-        prm.update(bank_gc(folder, f_meas))
-        iv = xm.read_table(os.path.join(folder, "alim_iv.txt"), need=["vd", "ia"])
-        prm["amp_settled_v"] = settled_amplitude(prm, iv["vd"], iv["ia"])
-        corner = os.environ.get("SIGNOFF_CORNER", "?")
-        params = os.path.join(folder, PARAM_FILE)
-        write_params(params, prm, f"corner {corner}, VDD {os.environ.get('SIGNOFF_VDD', '?')} V, "
-                     f"{os.environ.get('SIGNOFF_TEMP', '?')} C")
 
         # 3. the model
         model = run_model(folder, params, "ss")

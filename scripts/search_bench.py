@@ -1,0 +1,64 @@
+"""Search bench: the load-code search (rtl/sawxo_trim.sv) around the
+real-number model (model/sawxo_xo.sv) at the run's corner (command bench
+`search`, signoff/sawxo.toml; row search_error).
+
+Run by signoff from the project's root, with SIGNOFF_DIR, SIGNOFF_HEADER and
+SIGNOFF_NETLIST set; every file is written in SIGNOFF_DIR:
+
+1. The model's parameters from this run's own block simulations at the
+   corner (scripts/model_bench.py, block_params: the sustaining two-port,
+   both load banks, the limiter); nothing is typed in or kept from the
+   model bench's run.
+2. The self-checking bench benches/trim_tb.sv in Verilator (the same build
+   and runs as the logic bench, scripts/logic_run.py, run_bench) for the
+   nine crystals within +/-20 ppm of its CASES, the model in its envelope
+   mode: the crystal starts from a small amplitude at the small-signal gm's
+   frequency and moves to the critical Gm's as the amplitude settles (S1,
+   S2); the searched code is judged at the critical Gm (the settled
+   oscillation), within 3 ppm and at the best code or next to it.
+3. Prints error_max_ppm (the largest |error| of the nine) and failures (the
+   bench's failed checks, a run without its result counting as one).
+
+Exits non-zero when a simulation fails or a result is missing or garbled.
+"""
+import os
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+import logic_run as lr  # noqa: E402
+import model_bench as mb  # noqa: E402
+import xomeas as xm  # noqa: E402
+
+
+def in_range_cases():
+    """The logic bench's crystals within +/-20 ppm (nine, ends included)."""
+    cases = []
+    for name, plus in lr.CASES:
+        ppm = [float(p.split("=", 1)[1]) for p in plus if p.startswith("+xtal_ppm=")]
+        if len(ppm) == 1 and abs(ppm[0]) <= 20 and "+dead" not in plus:
+            cases.append((name, plus))
+    return cases
+
+
+def main():
+    try:
+        folder, header, netlist = mb.signoff_env(("ngspice", "verilator"))
+        _prm, params, _off, _xtal = mb.block_params(folder, header, netlist)
+        cases = in_range_cases()
+        if len(cases) < 9:
+            raise xm.MeasError(f"{len(cases)} crystals within +/-20 ppm, fewer than nine")
+        results = lr.run_bench(lr.MODEL, params, "env", os.path.join(folder, "search"), 2, cases)
+        failures, err_max = lr.summarize(results)
+        if any(r is None for _, r in results):
+            raise xm.MeasError("a crystal's run gave no result")
+    except (xm.MeasError, lr.BenchError, OSError) as e:
+        print(f"search_bench: {e}", file=sys.stderr)
+        return 1
+    print(f"error_max_ppm = {err_max:.4f}")
+    print(f"failures = {failures}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -123,11 +123,12 @@ draws the OTA, then `signoff run` on every configuration in signoff/):
     .ci/run
 
 The load-code search logic: `make logic` (its reset test in Icarus and its
-self-checking bench in Verilator, about 2.5 minutes) and `make flow` (the
-stock OpenROAD flow and its slack, DRC and antenna report, about 4 minutes);
-both are sign-off benches too (`logic`, `flow`). Until the real-number model
-exists, the logic bench runs around a test-only stand-in
-(tests/cases/xo_standin.sv) and says so.
+self-checking bench in Verilator around the real-number model with the
+model's parameters of tt from tests/cases/, about 3 minutes) and `make flow`
+(the stock OpenROAD flow and its slack, DRC and antenna report, about 4
+minutes); both are sign-off benches too (`logic`, `flow`). The sign-off
+bench `search` runs the same search at every corner, with the model's
+parameters from its own block simulations there.
 
 The real-number model against the transistors at one corner (block
 simulations, the model's parameter file, the model in Icarus, and the whole
