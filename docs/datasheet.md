@@ -132,15 +132,22 @@ time-out ends the search with done high and LOAD = 128: 6.0 s in the settle
 phase (the 2.0 s settle plus up to about 1 s of start-up, twice over), and
 twice the nominal length of a wait or count.
 
-The logic's bench (`make logic`, sign-off bench `logic`) runs the search
-around a test-only stand-in for the oscillator's model (the real-number
-model is not built yet): nine crystals from -20 to +20 ppm end within
-0.29 ppm of nominal at the critical gm, each at the best code or next to
-it; -60 and +60 ppm crystals end at 0 and 255; a dead CLK_OUT ends at 128;
-no output is unknown after reset in Icarus (`signoff sim
-signoff/sawxo.toml logic`, 2026-12-25, commit 3308a79; the figures are the
-stand-in's, not the circuit's). Through the stock OpenROAD flow on
-ihp-sg13g2 (`signoff sim` of bench `flow`, same date and commit; the routed
+The search runs around the real-number model (next section) in the
+sign-off bench `search` at every corner, with the model's parameters from
+that run's own block simulations, for nine crystals from -20 to +20 ppm
+with the model in its envelope mode (the crystal starts small at the
+small-signal gm's frequency and settles to the critical Gm's); the worst
+error after the search is 0.39 / 0.59 / 0.61 ppm at tt / ss_cold / ff_hot
+(limit 3 ppm; `signoff sim signoff/sawxo.toml search` at each corner,
+2026-12-25, model parameters from the schematic with the OTA extracted).
+At 1 of 9 crystals at ss_cold and 2 at ff_hot the code lands two codes
+from the best (signoff/pending `search_checks`). The logic's own bench
+(`make logic`, sign-off bench `logic`) runs the same search with the tt
+parameters from a test case file, plus crystals at -60 and +60 ppm (they
+end at codes 0 and 255) and a dead CLK_OUT (ends at 128), and the reset
+test in Icarus (no output unknown after reset). Through the stock OpenROAD
+flow on
+ihp-sg13g2 (`signoff sim` of bench `flow`, 2026-12-25, commit 3308a79; the routed
 layout with the flow's own extraction): 105 flip-flops, 14,909 um2 of
 cells in a 57,080 um2 die; no routing DRC or antenna violation; worst slack
 with a 5 % derate at the slow and fast Liberty corners 77.27 ns setup

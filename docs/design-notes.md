@@ -663,3 +663,20 @@ schematic (the OTA extracted once its layout joined), 2026-12-25.
   are -60 and +60 ppm, beyond the bank's reach at every corner (+/-35 ppm
   would be within it at tt and ff_hot), and the bench still fails a case
   that the bank can reach.
+- **The search lands two codes from the best in the model's envelope
+  mode** (open). Symptom: the search bench (`signoff sim
+  signoff/sawxo.toml search`, nine crystals, model in +gm=env) reads 0 /
+  1 / 2 crystals two codes from the best at tt / ss_cold / ff_hot, each
+  0.5-0.6 ppm high (search_error 0.39 / 0.59 / 0.61 ppm, limit 3), and
+  every in-range error at tt is positive. Cause (from one comparison):
+  with the model held at the critical Gm (+gm=crit, ff_hot parameters) the
+  same crystals land at the best code or next to it; in the envelope mode
+  the model's amplitude re-settles after each code change (the critical Gm
+  moves with the load) for longer than the 125 ms wait, so the counts read
+  the frequency a little off its settled value. The envelope's shape is the
+  model's assumption (Gm(A) falling to the critical Gm at the settled
+  amplitude); the transistors' frequency recovers in 7.1 ms after the MSB
+  switches at tt (`make codestep-osc`). Not fixed: a longer wait costs
+  0.125 s a step, and the wait should come from the transistors' recovery
+  at every corner, which only the tt record gives now (signoff/pending
+  search_checks).
