@@ -22,10 +22,12 @@ oscsettle: supply current at the settled amplitude, bias code 8, load code 128
 * osc_wave.txt: idd_ua and the envelope over the last 20 cycles.
 * Trapezoidal integration (no numerical damping of the envelope), fixed
 * maximum step T/100 in the trials (their growth is an envelope ratio,
-* which the step's phase error does not touch) and T/200 in the final run,
-* as in benches/osc.sp. Cost: 5 x 60 x 100 + 120 x 200 = 54,000 steps, a
-* third less than with T/200 throughout (which ran past 20 minutes at
-* ss_cold on a loaded machine).
+* which the step's phase error does not touch) and in the final run, whose
+* figures (supply current, amplitude, DC balance, CLK_OUT duty) are means
+* and amplitudes, not a frequency (the step's phase error shows only in the
+* printed f_tran_ppm, which no row reads; the osc bench keeps T/200 for its
+* clock rows). Cost: 5 x 60 x 100 + 120 x 100 = 42,000 steps (with the
+* final run at T/200, 54,000 steps took 17 minutes a run in CI).
 .include xtal.inc
 .include top_env.inc
 .include ../circuits/sawxo_top.sp
@@ -88,7 +90,7 @@ echo "bracket_found = $&bracket"
 alterparam a_set = $&a
 reset
 save @l.xm.lm[i] xin xout clk_out vddh vvdd#branch vvddh#branch
-tran 0.15u 3.66211m 0 0.15u
+tran 0.3u 3.66211m 0 0.3u
 let ix = @l.xm.lm[i]
 let clk = v(clk_out)
 let ivdd = -i(vvdd)

@@ -11,7 +11,9 @@ search (rtl/sawxo_trim.sv).
    parameter file (--params; the logic bench, which no corner bears on,
    takes tests/cases/sawxo_xo_tt.params, a copy of the model bench's file
    at tt; the search bench, scripts/search_bench.py, writes its own at each
-   corner), one run a crystal (CASES), N at once. Prints one line a crystal, then
+   corner), one run a crystal (CASES: four of the nine crystals within
+   +/-20 ppm, all nine running in the search bench, and the edge cases),
+   N at once. Prints one line a crystal, then
    failures (failed checks of all runs, a run without its result line
    counting as one) and error_max_ppm (the largest |error| of the crystals
    within +/-20 ppm).
@@ -33,10 +35,12 @@ MODEL = "model/sawxo_xo.sv"
 PARAMS_TT = "tests/cases/sawxo_xo_tt.params"
 
 # (name, plusargs): nine crystals within +/-20 ppm, uneven values and both
-# ends; one beyond the bank's reach at each end (the bank reaches +25 to +50
-# ppm at code 0 and -36 to -52 ppm at 255 at the critical gm, so +/-35 ppm is
-# within reach at some corners); xo_clk dead. Two start as a held level.
-CASES = [
+# ends (the search bench, scripts/search_bench.py, runs all nine at every
+# corner); one beyond the bank's reach at each end (the bank reaches +25 to
+# +50 ppm at code 0 and -36 to -52 ppm at 255 at the critical gm, so
+# +/-35 ppm is within reach at some corners); xo_clk dead. Two start as a
+# held level.
+CASES_IN = [
     ("m20", ["+xtal_ppm=-20"]),
     ("m13p7", ["+xtal_ppm=-13.7"]),
     ("m7p1", ["+xtal_ppm=-7.1"]),
@@ -46,10 +50,16 @@ CASES = [
     ("8p9", ["+xtal_ppm=8.9"]),
     ("14p2", ["+xtal_ppm=14.2"]),
     ("20", ["+xtal_ppm=20"]),
+]
+CASES_EDGE = [
     ("m60", ["+xtal_ppm=-60", "+start_level"]),
     ("60", ["+xtal_ppm=60"]),
     ("dead", ["+xtal_ppm=0", "+dead"]),
 ]
+# The logic bench (one corner's parameters): both ends of the range, the
+# held start level and one uneven value, with the three edge cases; the
+# nine run in the search bench at each corner
+CASES = [c for c in CASES_IN if c[0] in ("m20", "m2p3", "8p9", "20")] + CASES_EDGE
 
 TRIM_RE = re.compile(
     r"^TRIM xtal_ppm=(?P<xtal_ppm>\S+) kind=(?P<kind>in|out|dead) code=(?P<code>\S+)"

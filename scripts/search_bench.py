@@ -11,7 +11,7 @@ SIGNOFF_NETLIST set; every file is written in SIGNOFF_DIR:
    model bench's run.
 2. The self-checking bench benches/trim_tb.sv in Verilator (the same build
    and runs as the logic bench, scripts/logic_run.py, run_bench) for the
-   nine crystals within +/-20 ppm of its CASES, the model in its envelope
+   nine crystals within +/-20 ppm (CASES_IN), the model in its envelope
    mode: the crystal starts from a small amplitude at the small-signal gm's
    frequency and moves to the critical Gm's as the amplitude settles (S1,
    S2); the searched code is judged at the critical Gm (the settled
@@ -32,9 +32,10 @@ import xomeas as xm  # noqa: E402
 
 
 def in_range_cases():
-    """The logic bench's crystals within +/-20 ppm (nine, ends included)."""
+    """The self-checking bench's crystals within +/-20 ppm (nine, ends
+    included)."""
     cases = []
-    for name, plus in lr.CASES:
+    for name, plus in lr.CASES_IN:
         ppm = [float(p.split("=", 1)[1]) for p in plus if p.startswith("+xtal_ppm=")]
         if len(ppm) == 1 and abs(ppm[0]) <= 20 and "+dead" not in plus:
             cases.append((name, plus))
