@@ -7,8 +7,9 @@ duty bench: squarer and level shifter at the minimum crystal amplitude
 * node at VDD - 0.25 V. CLK_OUT drives 20 fF (next stage and wire, stated
 * estimate). Leaf cells come from the sign-off header.
 * Figures: duty_pct (CLK_OUT high time over period at VDDH/2, 6 periods after
-* 120 settling cycles: the squarer's bias loop settles in ~5 cycles at tt but
-* needs ~100 at ss_cold, where its pseudo-resistor current is 10 pA), ain_mv (node amplitude, half of peak to peak over the
+* 120 settling cycles: the squarer's duty servo, 0.25-0.45 nA from IBIAS,
+* settles with a time constant of ~4-5 crystal cycles at every corner),
+* ain_mv (node amplitude, half of peak to peak over the
 * same window), isq_na (squarer, from VDD), ils_na (level shifter, from VDDH),
 * ilsv_na (level shifter's input inverter, from VDD), all averaged over the
 * same whole periods.
@@ -23,7 +24,15 @@ CPIN XIN 0 1.8p
 VBIAS NB 0 {vdd-0.25}
 RB NB XIN 1G
 IXO 0 XIN SIN(0 {ipk} {fxo})
-XSQ XIN SQ VDDS 0 sawxo_squarer
+* IBIAS: the bias DAC's 50 nA (code 8, ideal sink) drawn through a PMOS
+* diode sized as the OTA's M0 (2 x 1u/2u), its body 0.19 V below VDD as the
+* OTA's VCM holds M0's (the OTA header's VSB, 0.18-0.20 V); its own supply
+* VDDB, so that isq counts only the squarer
+VDDB VDDB 0 {vdd}
+VVCM VCM VDDB -0.19
+XM0 IBIAS IBIAS VDDB VCM sg13_lv_pmos w=2u l=2u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+IBS IBIAS 0 50n
+XSQ XIN SQ IBIAS VDDS 0 sawxo_squarer
 * wire estimate: squarer to level shifter, as in the top level
 CWSQ SQ 0 5f
 XLS SQ CLK_OUT VDD VDDH 0 sawxo_lshift

@@ -26,7 +26,13 @@ VBIAS NB 0 {vdd-0.25}
 RB NB XIN 1G
 IAC 0 XIN dc 0 ac 1
 VSQ XIN SQIN 0
-XSQ SQIN SQ VDD 0 sawxo_squarer
+* IBIAS: the bias DAC's 50 nA (code 8, ideal sink) drawn through a PMOS
+* diode sized as the OTA's M0 (2 x 1u/2u), its body 0.19 V below VDD as the
+* OTA's VCM holds M0's (the OTA header's VSB, 0.18-0.20 V)
+VVCM VCM VDD -0.19
+XM0 IBIAS IBIAS VDD VCM sg13_lv_pmos w=2u l=2u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+IBS IBIAS 0 50n
+XSQ SQIN SQ IBIAS VDD 0 sawxo_squarer
 * wire estimate: squarer to level shifter, as in the top level
 CWSQ SQ 0 5f
 XLS SQ CLK_OUT VDD VDDH 0 sawxo_lshift

@@ -18,8 +18,9 @@ XALIM XIN XOUT sawxo_alim
 * load banks, one per crystal pin, same code
 XBANK1 XIN LOAD0 LOAD1 LOAD2 LOAD3 LOAD4 LOAD5 LOAD6 LOAD7 IBIAS VDD VSS sawxo_load_bank
 XBANK2 XOUT LOAD0 LOAD1 LOAD2 LOAD3 LOAD4 LOAD5 LOAD6 LOAD7 IBIAS VDD VSS sawxo_load_bank
-* clock path: squarer (AC-coupled to XIN) -> level shifter to VDDH -> CLK_OUT
-XSQ XIN SQ VDD VSS sawxo_squarer
+* clock path: squarer (AC-coupled to XIN; its duty servo's current is a copy of
+* IBIAS) -> level shifter to VDDH -> CLK_OUT
+XSQ XIN SQ IBIAS VDD VSS sawxo_squarer
 XLS SQ CLK_OUT VDD VDDH VSS sawxo_lshift
 * wire estimate: routing from the OTA to the pads, per crystal node
 CWXIN XIN VSS 0.1p
