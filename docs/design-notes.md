@@ -209,7 +209,7 @@ signoff/sawxo.toml BENCH --corner C --samples 0` unless said otherwise).
   the pair's transition width against OUT1's slow rising edge. Open.
 
 - **Pushing 27.8 ppm at ss_cold: the idle servo resonates near the crystal
-  frequency** (open). Symptom: pushing bench, code 0, ss_cold: 91.4 ppm at
+  frequency** (fixed by the fourth attempt below). Symptom: pushing bench, code 0, ss_cold: 91.4 ppm at
   0.60 V against 63.5-69.5 ppm at the other supplies; 3.0 ppm at tt, 2.5 at
   ff_hot. Cause: with the squarer's input disconnected from XIN the pin
   impedance is smooth in VDD. The idle loop G -> first inverter (DC gain
@@ -271,6 +271,50 @@ signoff/sawxo.toml BENCH --corner C --samples 0` unless said otherwise).
      servo current that tracks the inverter's (75x spread) cannot do both
      with a plain subthreshold pair (current over gm fixed at 2nUT); a
      wider linear range or a corner-stable current is needed.
+  4. As 3, with the servo current taken from the bias DAC's IBIAS net (the
+     OTA's diode M0) through a long PMOS copy MPI 0.3/20: I = 0.25 / 0.33 /
+     0.45 nA at ss_cold / tt / ff_hot (1.8x spread against 75x), so the
+     servo's conductance I/2nUT stays ~4-6 nS at every corner and its slew
+     I/C_G still starts the clock at ss_cold. The squarer gains a port
+     (IBIAS); the squarer-alone benches (duty, sqload, sqstart) feed it
+     with 50 nA (ideal sink, the DAC at code 8) through a PMOS diode sized
+     as M0 with its body 0.19 V below VDD (the OTA's VSB). Committed.
+     Figures (`signoff sim signoff/sawxo.toml BENCH --samples 0` at
+     ss_cold / tt / ff_hot): pushing 2.75 / 2.84 / 2.58 ppm, every
+     operating point true (op_false_sweeps 0 at all four supplies; the
+     false 0.55 V point at ss_cold of attempt 3 is gone with only the
+     servo's current source changed, so it was the squarer's: at 0.55 V,
+     0 C its servo current was ~37 pA and, on the supply continuation from
+     0.3 V, far less; the node that lost it was not traced); sqload
+     76-89 / 91-99 / 111-112 fF, span 12.2 / 8.2 / 1.4 fF; duty at 50 mV
+     48.02 / 49.24 / 47.20 %; sqstart 39 / 23 / 9 cycles (aim 20 still
+     missed at ss_cold: G starts ~0.24 V below VR and moves at I/C_G);
+     rneg 327.7 / 336.3 / 269.0 kOhm; osc at ss_cold and ff_hot ran to
+     its end (clk_ratio 1, CLK_OUT duty 48.4 % at ss_cold). With MPI
+     0.3/64 (I = 0.08 / 0.10 / 0.14 nA) start-up took 69 / 39 / 13
+     cycles. Duty deck transients at 190 and 250 mV (ngspice, 127 cycles):
+     47.7 / 49.4 / 49.6 % and 47.3 / 49.4 / 50.1 %; the ss_cold figure no
+     longer drifts with the run's length (servo time constant ~5 cycles
+     against ~50 before). Idle from supply-on with IN at DC: static at
+     every corner, but at ss_cold CLK_OUT rests high from 1.7 to 5.6 ms:
+     XIN's DC is still rising, Cc drags G ~3 mV above VR against the
+     servo's ~4 nS, and OUT1 then sits at the second inverter's trip
+     (open, signoff/pending `squarer_idle_pulse`).
+     Duty with mismatch: with the first sizes (pair 0.45/20, mirrors
+     0.45/120 and 0.45/60) duty_mismatch read 44.54-52.67 % (10 samples,
+     tt; sample 6: the mean of G 5.9 mV below VR). Cause: sensing G puts
+     the servo's own offset straight into the duty: the pair's Vth
+     difference and the error e of MA against half the tail (G moves
+     2nUT e, ~60 mV x e); the resonant servo sensed OUT1 and divided both
+     by the first inverter's gain. Fix: pair 1.8/20 (36 um2; W/L 4x also
+     lifts the tail's VDS at ss_cold from 3.6 to 5.4 UT and G's static
+     offset there from +2.2 to +1.0 mV), mirrors 0.9/120 and 0.9/60:
+     46.41-52.14 % (sigma 1.89 %). Tried: MN1/MN3 at 0.3/20 (inverter trip
+     matching) raised the sqload span at ss_cold to 19.8 fF, put G 3 mV
+     below VR at ff_hot (duty 45.0 %) and OUT high at idle at ss_cold;
+     kept at 0.15/10. Open: the spread is still ~2 % sigma; the terms left
+     are the first inverter against its replica (MN1/MN3 0.15/10) and the
+     mirror chain.
 
 ## Whole circuit
 

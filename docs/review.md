@@ -16,7 +16,7 @@ other blocks are schematic.
 |---|---|---|---|
 | R1 | Bank sized without the gm pull through C0 | loadcode rows (bench `loadcode`, benches/zsweep.sp, every corner); bank sizing from the Pierce equation in docs/design-notes.md (load bank); crossings run | met at every corner: steps <= 1.47 ppm, range >= 116.6 ppm; at critical gm code 0 >= +25.3 ppm (ss_cold), code 255 <= -36.4 ppm (ff_hot); crossings not run (signoff/pending `crossings`) |
 | R2 | Off-bit holder on the code line conducts | bench `bank`: each bit's on and off C and G at every corner; load_step, load_monotonic and load_monotonic_mismatch rows | fixed: the off plate is held by a bias-defined PMOS source (0.6u/4u units: their mismatch set the carries' steps) and the stack's inner nodes by thick-oxide sinks (L1); leftover <= 7.0 fF, leakage <= 5.1 nA; smallest step 0.145 ppm, 0.143 ppm over 8 mismatch samples |
-| R3 | gm drifts with VDD | bench `ota`: gm_ratio (gm at 0.70 V over 0.55 V) per corner; pushing row at codes 0, 128, 255; `make pushing-tran` (settled frequency from transients) | open: gm ratio 1.015 / 1.022 / 1.013 at tt / ss_cold / ff_hot (met, cascoded output sinks); pushing 3.01 ppm at tt and 2.52 at ff_hot, at ss_cold one VDD point of the sweep fell to a false operating point (signoff/pending `pushing`) |
+| R3 | gm drifts with VDD | bench `ota`: gm_ratio (gm at 0.70 V over 0.55 V) per corner; pushing row at codes 0, 128, 255; `make pushing-tran` (settled frequency from transients) | met: gm ratio 1.015 / 1.022 / 1.013 at tt / ss_cold / ff_hot (cascoded output sinks); pushing 2.84 / 2.75 / 2.58 ppm at tt / ss_cold / ff_hot, every operating point true (`signoff sim signoff/sawxo.toml pushing` at each corner, with the squarer's duty servo fed from IBIAS; with the earlier, resonant servo 27.8 ppm at ss_cold: design notes, Squarer) |
 | R4 | Model with a real gm misses by ppm | model_match row, the model fed with the measured two-port | not built: the real-number model does not exist yet (signoff/pending `model`) |
 | R5 | Start-up run from the model amplitude measures the model's error | startup row (bench `osc`: Lm current started at 0.6 of the amplitude estimate, envelope on the motional current, trapezoidal integration, fixed maximum step); tests/test_xomeas.py: a passive crystal reads 0.988 (synthetic and in ngspice), a growing one above 1 | open: startup 1.072 at tt and 1.068 at ss_cold from 0.6 of the designed 190 mV; at ff_hot the osc transient stops at 4.8 ms with timestep too small (signoff/pending); the envelope tests pass (the start current now ramps off over 10 ns) |
 | R6 | Current-mirror level shifter draws static current | bench `osc` prints the VDDH current apart (idd_vddh_ua); idd row; bench `duty` prints ils_na | met: the level shifter averages 25.2 / 13.8 / 51.4 nA at tt / ss_cold / ff_hot (limit 75; reference branch limited to <= 76 nA while on); idd 0.813 uA at tt |
