@@ -62,7 +62,8 @@
 *     point true, op_false_sweeps 0); rneg 327.7 / 336.3 / 269.0 kOhm; osc
 *     at ss_cold and ff_hot runs to its end (clk_ratio 1, envelope 1.082 /
 *     1.025, CLK_OUT duty 48.4 % at ss_cold); oscsettle at ss_cold (its
-*     trial at 0.55 V, 0 C only): CLK_OUT 48.6 % at the settled 201 mV
+*     0.55 V trials; the 0.70 V trial not run): CLK_OUT 48.6 % at the
+*     settled 201 mV
 *   amplitude window (duty deck with ain changed, 127 cycles, ngspice
 *     transients outside signoff): CLK_OUT 47.7 / 49.4 / 49.6 % at 190 mV
 *     and 47.3 / 49.4 / 50.1 % at 250 mV; the mean of G moves -8.8 mV

@@ -291,9 +291,9 @@ signoff/sawxo.toml BENCH --corner C --samples 0` unless said otherwise).
      missed at ss_cold: G starts ~0.24 V below VR and moves at I/C_G);
      rneg 327.7 / 336.3 / 269.0 kOhm; osc at ss_cold and ff_hot ran to
      its end (clk_ratio 1, CLK_OUT duty 48.4 % at ss_cold); oscsettle at
-     ss_cold, its trial at the corner's own supply (osc_post on that
-     trial's folder; the 0.55 and 0.70 V trials were not run to the end):
-     CLK_OUT duty 48.6 % at the settled 201 mV, idd 0.778 uA. With MPI
+     ss_cold, its trials at 0.55 V (osc_post on their folders; the 0.70 V
+     trial was stopped unfinished): CLK_OUT duty 48.6 % at the settled
+     201 mV, idd 0.778 uA. With MPI
      0.3/64 (I = 0.08 / 0.10 / 0.14 nA) start-up took 69 / 39 / 13
      cycles. Duty deck transients at 190 and 250 mV (ngspice, 127 cycles):
      47.7 / 49.4 / 49.6 % and 47.3 / 49.4 / 50.1 %; the ss_cold figure no
