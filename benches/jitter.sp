@@ -18,11 +18,14 @@ jitter: period jitter estimated from .noise (stretch row; an estimate)
 *   crossings of a period alike) to 1 MHz, at 20 points a decade (too coarse
 *   to hold the tank's 5 Hz peak, which vn_tank carries), referred to the
 *   inverter's input G by its gain OUT1/G at 32.768 kHz, then to XIN by the
-*   coupling cap's share of the swing while oscillating, 0.91 (the squarer's
-*   header: Cc against G's own capacitance; at the idle operating point the
-*   servo holds G, so the small-signal gain XIN -> G reads lower than in
-*   oscillation and is not used). It holds the squarer's own noise and the
-*   broadband noise of the sustaining circuit at XIN.
+*   coupling cap's share of the swing, 0.85 (the squarer's header: Cc
+*   against G's own capacitance, with the duty servo's corner far below
+*   32.768 kHz). The small-signal gain OUT1/G at the idle operating point
+*   is the first inverter's with its bounded load at the trip (~10-14);
+*   while oscillating the inverter switches, so this refers the noise
+*   through a lower gain than the edge sees and reads high. It holds the
+*   squarer's own noise and the broadband noise of the sustaining circuit
+*   at XIN.
 * A = 0.158 V, the settled amplitude at XIN at tt (oscsettle bench, 158 mV),
 *   so 2 pi f A is the slope at the crossing; two crossings bound one
 *   period: sqrt(2).
@@ -57,7 +60,7 @@ destroy all
 noise v(xdut.xsq.out1) IAC dec 20 3.3k 1meg
 setplot noise2
 let vn_out1 = onoise_total
-let vn_sq = vn_out1/$asq/0.91
+let vn_sq = vn_out1/$asq/0.85
 let vn_tank = $vnt
 let vn = sqrt(vn_tank^2 + vn_sq^2)
 let inv_gain_db = 20*log10($asq)
