@@ -478,6 +478,21 @@ signoff/sawxo.toml BENCH --corner C --samples 0` unless said otherwise).
   motional arm started by a source that holds Cm charged to i0 sqrt(Lm/Cm)
   (no current at DC) and drops at 1 ps.
 
+- **CI took 37 minutes once the model, search and logic benches were in.**
+  Symptom: `.ci/run` on a clean clone of af7620d (another simulation
+  sharing two of the eight cores) took 2234 s; signoff's spec check alone
+  took 1918 s. Cause: signoff starts a bench's runs in the order of the
+  rows that read it, the locked rows first, so the benches of the new
+  locked rows (search at three corners with two threads each, logic, flow,
+  model) ran before the five oscsettle runs (own rows), which started 8 to
+  12 minutes in and took 19 to 22 minutes each (54,000 steps); the faults
+  then reran the logic bench. Fix: oscsettle's final run at the trials'
+  T/100 maximum step (42,000 steps; its figures are means and amplitudes,
+  the osc bench keeps T/200 for its clock rows), the logic bench at four of
+  the nine crystals plus its edge cases (the search bench runs all nine at
+  every corner), and the measurements' own tests beside the sign-off in
+  CI. The README names the run that was then timed.
+
 ## OTA layout (layout/sawxo_ota.py)
 
 Figures from `signoff sim signoff/sawxo_ota.toml ota_alone --corner C` on
@@ -711,7 +726,7 @@ schematic (the OTA extracted once its layout joined), 2026-12-25.
   would be within it at tt and ff_hot), and the bench still fails a case
   that the bank can reach.
 - **The search lands two codes from the best in the model's envelope
-  mode** (open). Symptom: the search bench (`signoff sim
+  mode** (no longer seen; cause not confirmed). Symptom: the search bench (`signoff sim
   signoff/sawxo.toml search`, nine crystals, model in +gm=env) reads 0 /
   1 / 2 crystals two codes from the best at tt / ss_cold / ff_hot, each
   0.5-0.6 ppm high (search_error 0.39 / 0.59 / 0.61 ppm, limit 3), and
@@ -725,5 +740,9 @@ schematic (the OTA extracted once its layout joined), 2026-12-25.
   amplitude); the transistors' frequency recovers in 7.1 ms after the MSB
   switches at tt (`make codestep-osc`). Not fixed: a longer wait costs
   0.125 s a step, and the wait should come from the transistors' recovery
-  at every corner, which only the tt record gives now (signoff/pending
-  search_checks).
+  at every corner, which only the tt record gives now. With the squarer
+  whose servo is fed from IBIAS (its input now follows XIN, the sustaining
+  two-port changed), the CI run of 4610e22 reads 0 failed checks at every
+  corner and search_error 0.24 / 0.27 / 0.32 ppm; the envelope's
+  re-settling was not measured again, so whether it was the cause stays
+  open.
