@@ -11,9 +11,15 @@ feedback). An 8-bit load bank on each crystal pin trims the frequency; a
 4-bit bias DAC sets the OTA's current; two antiparallel PMOS diodes across
 the pins (sawxo_alim) set the oscillation amplitude to 100-250 mV. The OTA
 is drawn (layout/sawxo_ota.py, a klayout.db script) and every whole-circuit
-bench simulates its extracted netlist. With no crystal swing the squarer
-rests (its duty servo is linear near balance), so CLK_OUT stays low until
-the oscillation has grown.
+bench simulates its extracted netlist. The squarer is AC-coupled to XIN
+and biased by a first-order duty servo whose current is a copy of the bias
+DAC's IBIAS; with no crystal swing it rests, so CLK_OUT stays low until the
+oscillation has grown. The production load-code search (rtl/sawxo_trim.sv,
+synthesisable SystemVerilog, taken through the stock OpenROAD flow) counts
+a 10 MHz tester reference over 8,192 crystal cycles and sets LOAD[7:0]; a
+SystemVerilog real-number model (model/sawxo_xo.sv), fed at each corner
+with the blocks' measured admittances, stands in for the oscillator in the
+search's benches.
 
 ```
             IREF   BIAS[3:0]
@@ -33,8 +39,11 @@ the oscillation has grown.
      | load bank      |<-- LOAD[7:0] ------------------>  | load bank     |
      | sawxo_load_bank|   9.8 pF + 255 x 49 fF            |sawxo_load_bank|
      +----------------+                                   +---------------+
-          |
+          |                       IBIAS
+          |                         |
           +--|Cc|--> squarer (sawxo_squarer) --> level shifter (sawxo_lshift) --> CLK_OUT (VDDH)
+                                                                                    |
+     LOAD[7:0] <-- load-code search sawxo_trim (rtl/, clk_ref 10 MHz, start, done) <-+
 ```
 
 ## Results
@@ -164,7 +173,7 @@ signoff/pending, which CI prints.
 | circuits/ | one hand-written SPICE subcircuit a block; `sawxo_top.sp` joins them (the load bank is typed out by scripts/gen_load_bank.py) |
 | benches/ | plain ngspice decks, one a bench; `xtal.inc` is the crystal's bench model, `top_env.inc` the whole circuit's surroundings; `trim_tb.sv` and `trim_reset_tb.sv`, the search logic's bench and reset test |
 | model/ | `sawxo_xo.sv`, the SystemVerilog real-number model of the oscillator with its crystal (Icarus and Verilator), fed by the parameter file that the model bench writes at each corner |
-| scripts/ | the project's measurements (zero-reactance point, envelope, clock ratio, squarer start-up) run after the decks, the bank generator, the logic bench's runner (`logic_run.py`) and the flow's report reader (`flow_report.py`) |
+| scripts/ | the project's measurements (zero-reactance point, envelope, clock ratio, squarer start-up) run after the decks, the bank generator, the model bench (`model_bench.py`), the search bench (`search_bench.py`), the logic bench's runner (`logic_run.py`), the flow's report reader (`flow_report.py`), and `readme_results.py`, which writes this README's Results section from a run's table |
 | rtl/ | `sawxo_trim.sv`, the production load-code search (synthesisable SystemVerilog) |
 | flow/ | the search logic through OpenROAD-flow-scripts: `run.sh`, `config.mk`, `constraint.sdc`, the report `report.tcl` (build/flow, never committed) |
 | layout/ | `sawxo_ota.py`, the klayout.db script that draws the OTA (`make layout`: build/gds/sawxo_ota.gds, never committed), and the script of its PNG |
