@@ -48,44 +48,35 @@ search's benches.
 
 ## Results
 
-From `.ci/run` (`signoff run signoff/sawxo.toml`) on a clean clone of commit
-bdb430f with an empty HOME, 2026-12-25: verdict SIGNOFF OPEN (not signed
-off; 23 minutes for the whole of CI). The OTA is simulated from its
-extracted layout, the other blocks from their schematics (the table's "on
-the schematic" is the sign-off's wording for a configuration of kind
-models). The drawn OTA's own configuration, `signoff run
-signoff/sawxo_ota.toml`, ends in SIGNOFF PASS (DRC clean, LVS matching).
-The table is the run's build/signoff/sawxo/spec/table.md as printed;
-signoff/pending lists what is open and why. docs/datasheet.md has the
-per-corner figures and plots.
+From `.ci/run` (`signoff run signoff/sawxo.toml`) on a clean clone of commit 4610e22 with an empty HOME, 2026-12-25: every row below met; the verdict was SIGNOFF FAIL only because signoff/pending still listed a row that the run met (search_checks), removed since. The OTA is simulated from its extracted layout, the other blocks from their schematics (the table's "on the schematic" is the sign-off's wording for a configuration of kind models); the search and model rows are the real-number model's, with parameters from block simulations at each corner. The drawn OTA's own configuration, `signoff run signoff/sawxo_ota.toml`, ends in SIGNOFF PASS (DRC clean, LVS matching). The table is the run's build/signoff/sawxo/spec/table.md as printed; signoff/pending lists what is open and why; docs/datasheet.md has the per-corner figures and plots.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Negative resistance at the crystal pins (5 x 40 kOhm), nominal bias code, worst of the load codes that trim a -20 to +20 ppm crystal to 32768 Hz | at least 200 | 270.07 | kOhm | ff_hot | 270.07 | 335.52 | met on the schematic |
-| Negative resistance with device mismatch, nominal bias code, worst of the load codes that trim a -20 to +20 ppm crystal | at least 200 | 295.29 | kOhm | tt sample 3 | 295.29 | 403.32 | met on the schematic |
-| Supply current from VDD and VDDH together (reference included), oscillating, 0.60 V, 27 C | at most 1.5 | 0.83675 | uA | tt | 0.83675 | 0.83675 | met on the schematic |
-| Largest frequency step between neighbouring load codes | at most 2 | 1.3164 | ppm | tt | 1.1935 | 1.3164 | met on the schematic |
-| Smallest frequency step between neighbouring load codes, counted positive when a higher code lowers the frequency | at least 0 | 0.1453 | ppm | tt | 0.1453 | 0.218 | met on the schematic |
-| Monotonic load codes with capacitor and switch mismatch | at least 0 | 0.1431 | ppm | tt sample 3 | 0.1431 | 0.1652 | met on the schematic |
-| Frequency range from the lowest to the highest load code | at least 40 | 118.36 | ppm | ss_cold | 118.36 | 136.17 | met on the schematic |
-| Frequency shift across VDD 0.55 to 0.70 V | at most 5 | 27.826 | ppm | ss_cold | 2.5165 | 27.826 | missed on the schematic |
-| Duty cycle at the 1.2 V output, squarer driven at the minimum oscillation amplitude | at least 45, at most 55 | 52.437 | % | ss_cold | 48.613 | 52.437 | met on the schematic |
-| Duty cycle with device mismatch | at least 45, at most 55 | 52.404 | % | tt sample 7 | 48.368 | 52.404 | met on the schematic |
-| Frequency error after the load-code search, crystals from -20 to +20 ppm (model with the logic) | at most 3 |  | ppm |  |  |  | not measured |
-| Real-number model against transistors, worst load code | at most 1 |  | ppm |  |  |  | not measured |
-| Period jitter, an estimate from .noise | no limit | 4233.2 | ps | tt | 3459.2 | 5432.9 | measured on the schematic (stretch) |
-| Whole circuit, 200 cycles from near the model's amplitude: envelope of the last 20 cycles over the first 20 | at least 1 | 1.0249 |  | ff_hot | 1.0249 | 1.0902 | met on the schematic |
+| Negative resistance at the crystal pins (5 x 40 kOhm), nominal bias code, worst of the load codes that trim a -20 to +20 ppm crystal to 32768 Hz | at least 200 | 269.03 | kOhm | ff_hot | 269.03 | 336.3 | met on the schematic |
+| Negative resistance with device mismatch, nominal bias code, worst of the load codes that trim a -20 to +20 ppm crystal | at least 200 | 296.01 | kOhm | tt sample 3 | 296.01 | 404.16 | met on the schematic |
+| Supply current from VDD and VDDH together (reference included), oscillating, 0.60 V, 27 C | at most 1.5 | 0.84777 | uA | tt | 0.84777 | 0.84777 | met on the schematic |
+| Largest frequency step between neighbouring load codes | at most 2 | 1.3831 | ppm | tt | 1.1784 | 1.3831 | met on the schematic |
+| Smallest frequency step between neighbouring load codes, counted positive when a higher code lowers the frequency | at least 0 | 0.1457 | ppm | ss_cold | 0.1457 | 0.2225 | met on the schematic |
+| Monotonic load codes with capacitor and switch mismatch | at least 0 | 0.146 | ppm | tt sample 3 | 0.146 | 0.1685 | met on the schematic |
+| Frequency range from the lowest to the highest load code | at least 40 | 117.4 | ppm | ss_cold | 117.4 | 140.9 | met on the schematic |
+| Frequency shift across VDD 0.55 to 0.70 V | at most 5 | 2.8373 | ppm | tt | 2.5804 | 2.8373 | met on the schematic |
+| Duty cycle at the 1.2 V output, squarer driven at the minimum oscillation amplitude | at least 45, at most 55 | 47.201 | % | ff_hot | 47.201 | 49.244 | met on the schematic |
+| Duty cycle with device mismatch | at least 45, at most 55 | 46.412 | % | tt sample 3 | 46.412 | 52.141 | met on the schematic |
+| Frequency error after the load-code search, crystals from -20 to +20 ppm (model with the logic) | at most 3 | 0.3162 | ppm | ff_hot | 0.2372 | 0.3162 | met on the schematic |
+| Real-number model against transistors, worst load code | at most 1 | 0.0026 | ppm | ff_hot | 0.0004 | 0.0026 | met on the schematic |
+| Period jitter, an estimate from .noise | no limit | 7974.8 | ps | tt | 7890.1 | 9769.8 | measured on the schematic (stretch) |
+| Whole circuit, 200 cycles from near the model's amplitude: envelope of the last 20 cycles over the first 20 | at least 1 | 1.0253 |  | ff_hot | 1.0253 | 1.0903 | met on the schematic |
 | Whole circuit: one 1.2 V output cycle per crystal cycle (100 output periods over 100 crystal periods) | at least 0.999, at most 1.001 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Whole circuit: one 1.2 V output cycle per crystal cycle, at every corner | at least 0.999, at most 1.001 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Cross-coupled pair: its negative conductance over its nodes' positive conductance, the square root of the loop gain broken at one gate (1 latches) | at most 0.8 | 0.58782 |  | ss_cold | 0.48234 | 0.58782 | met on the schematic |
 | Cross-coupled pair alpha with device mismatch | at most 0.8 | 0.61607 |  | tt sample 4 | 0.55369 | 0.61607 | met on the schematic |
 | Phase margin of the OTA's DC bias loop through the feedback pseudo-resistor | at least 45 | 88.42 | deg | ff_hot | 88.42 | 89.895 | met on the schematic |
-| Self-biased squarer: crystal cycles from supply-on until the 1.2 V output follows every cycle | at most 100 | 55 | cycles | ss_cold | 3 | 55 | met on the schematic |
-| Self-checking bench of the load-code search: failed checks | at most 0 |  |  |  |  |  | not measured |
-| Outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Routing and DRC violations of the search logic's layout | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Self-biased squarer: crystal cycles from supply-on until the 1.2 V output follows every cycle | at most 100 | 39 | cycles | ss_cold | 9 | 39 | met on the schematic |
+| Self-checking bench of the load-code search: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Routing and DRC violations of the search logic's layout | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 | 77.266 | ns | tt | 77.266 | 77.266 | met |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1411 | ns | tt | 0.1411 | 0.1411 | met |
 | OTA transconductance XIN to XOUT at 32.768 kHz (architecture: >= 5.0 uS at ff_hot; 4.6 uS binds the rneg row) | at least 5 | 5.3185 | uS | ff_hot | 5.3185 | 7.3713 | met on the schematic |
 | OTA transconductance phase at 32.768 kHz (design review R4) | at least -1, at most 1 | -0.61118 | deg | tt | -0.61118 | 0.12303 | met on the schematic |
 | OTA output conductance at XOUT (design review R4) | at most 0.3 | 0.037028 | uS | ff_hot | 0.025938 | 0.037028 | met on the schematic |
@@ -95,29 +86,32 @@ per-corner figures and plots.
 | Smallest IBIAS step over the 16 bias codes | at least 0 | 4.1203 | nA | ss_cold | 4.1203 | 4.4854 | met on the schematic |
 | Largest capacitance an off bit leaves, LSB/4 (design review R2) | at most 12 | 6.9592 | fF | ff_hot | 6.3114 | 6.9592 | met on the schematic |
 | Load bank leakage at code 0 and 255 | at most 10 | 5.1416 | nA | ff_hot | 2.8227 | 5.1416 | met on the schematic |
-| Squarer current from VDD at the minimum amplitude | at most 150 | 55.339 | nA | tt | 55.339 | 55.339 | met on the schematic |
-| Level shifter's average current from VDDH (design review R6) | at most 75 | 49.763 | nA | ff_hot | 14.263 | 49.763 | met on the schematic |
-| XIN amplitude in the osc bench, above the squarer's design floor A_min | at least 50 | 78.596 | mV | ss_cold | 78.596 | 93.429 | met on the schematic |
-| Frequency at code 0 with the gm cut to its critical value (the settled oscillation): the bank must still reach a -20 ppm crystal (second review S1) | at least 20 | 26.408 | ppm | ss_cold | 26.408 | 48.062 | met on the schematic |
-| Frequency at code 255 with the gm cut to its critical value: the bank must still reach a +20 ppm crystal (second review S1) | at most -20 | -37.084 | ppm | ff_hot | -52.057 | -37.084 | met on the schematic |
-| Current from VDD and VDDH at the settled amplitude, code 128 (second review S3) | at most 1.5 | 0.84686 | uA | tt | 0.84686 | 0.84686 | met on the schematic |
+| Squarer current from VDD at the minimum amplitude | at most 150 | 66.324 | nA | tt | 66.324 | 66.324 | met on the schematic |
+| Level shifter's average current from VDDH (design review R6) | at most 75 | 50.662 | nA | ff_hot | 13.176 | 50.662 | met on the schematic |
+| XIN amplitude in the osc bench, above the squarer's design floor A_min | at least 50 | 78.406 | mV | ss_cold | 78.406 | 93.894 | met on the schematic |
+| Frequency at code 0 with the gm cut to its critical value (the settled oscillation): the bank must still reach a -20 ppm crystal (second review S1) | at least 20 | 25.708 | ppm | ss_cold | 25.708 | 50.446 | met on the schematic |
+| Frequency at code 255 with the gm cut to its critical value: the bank must still reach a +20 ppm crystal (second review S1) | at most -20 | -36.364 | ppm | ff_hot | -52.247 | -36.364 | met on the schematic |
+| Current from VDD and VDDH at the settled amplitude, code 128 (second review S3) | at most 1.5 | 0.85734 | uA | tt | 0.85734 | 0.85734 | met on the schematic |
 | The settled amplitude lies inside the bracketed range of start amplitudes (both a growing and a decaying trial seen) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Settled XIN amplitude, set by the limiter sawxo_alim, inside the blocks' windows (L3) | at least 100, at most 250 | 100.33 | mV | ff_hot | 100.33 | 201.27 | met on the schematic |
-| Settled XIN amplitude at VDD 0.55 and 0.70 V (L3) | at least 100, at most 250 | 157.92 | mV | tt vdd=0.7 | 157.92 | 158.05 | met on the schematic |
-| \|mean XIN - mean XOUT\| while oscillating at the settled amplitude: the RFB holds the DC balance (L2, L4) | at most 20 | 7.0075 | mV | ss_cold | 2.4125 | 7.0075 | met on the schematic |
-| CLK_OUT duty at the largest, settled amplitude (L3), beside the locked duty row at the minimum amplitude | at least 45, at most 55 | 48.687 | % | ff_hot | 48.687 | 51.135 | met on the schematic |
-| Supply-on to every probed node within 10 mV of its operating point, no initial conditions (L1) | at most 50 | 37.64 | ms | ss_cold | 1.5463 | 37.64 | met on the schematic |
-| MSB switched on and off: time until XIN and XOUT are back within 5 mV (L5) | at most 100 | 66.025 | ms | ss_cold | 17.114 | 66.025 | met on the schematic |
-| Negative resistance with mismatch at ff_hot (L4) | at least 200 | 240.56 | kOhm | ff_hot sample 3 | 240.56 | 313.44 | met on the schematic |
-| \|XIN - XOUT\| at the operating point with mismatch at ff_hot: the input's DC balance (L4) | at most 20 | 1.0184 | mV | ff_hot sample 6 | 0.019369 | 1.0184 | met on the schematic |
-| \|XIN - XOUT\| at the osc bench's operating point: a false convergence of the operating point shows as tens to hundreds of mV | at most 50 | 0.85015 | mV | ss_cold | 0.35554 | 0.85015 | met on the schematic |
-| Worst \|XIN - XOUT\| over the oscsettle bench's six operating points | at most 50 | 0.84309 | mV | ss_cold | 0.35502 | 0.84309 | met on the schematic |
+| Settled XIN amplitude, set by the limiter sawxo_alim, inside the blocks' windows (L3) | at least 100, at most 250 | 100.71 | mV | ff_hot | 100.71 | 200.9 | met on the schematic |
+| Settled XIN amplitude at VDD 0.55 and 0.70 V (L3) | at least 100, at most 250 | 157.74 | mV | tt vdd=0.7 | 157.74 | 157.78 | met on the schematic |
+| \|mean XIN - mean XOUT\| while oscillating at the settled amplitude: the RFB holds the DC balance (L2, L4) | at most 20 | 7.0523 | mV | ss_cold | 2.3902 | 7.0523 | met on the schematic |
+| CLK_OUT duty at the largest, settled amplitude (L3), beside the locked duty row at the minimum amplitude | at least 45, at most 55 | 47.795 | % | ff_hot | 47.795 | 49.578 | met on the schematic |
+| Supply-on to every probed node within 10 mV of its operating point, no initial conditions (L1) | at most 50 | 37.63 | ms | ss_cold | 1.5575 | 37.63 | met on the schematic |
+| MSB switched on and off: time until XIN and XOUT are back within 5 mV (L5) | at most 100 | 66.02 | ms | ss_cold | 17.113 | 66.02 | met on the schematic |
+| Negative resistance with mismatch at ff_hot (L4) | at least 200 | 238.92 | kOhm | ff_hot sample 3 | 238.92 | 311.23 | met on the schematic |
+| \|XIN - XOUT\| at the operating point with mismatch at ff_hot: the input's DC balance (L4) | at most 20 | 1.0184 | mV | ff_hot sample 6 | 0.019628 | 1.0184 | met on the schematic |
+| \|XIN - XOUT\| at the osc bench's operating point: a false convergence of the operating point shows as tens to hundreds of mV | at most 50 | 0.84571 | mV | ss_cold | 0.35615 | 0.84571 | met on the schematic |
+| Worst \|XIN - XOUT\| over the oscsettle bench's six operating points | at most 50 | 0.85672 | mV | ss_cold | 0.35549 | 0.85672 | met on the schematic |
 | Load-code sweeps whose operating point reads as loss (a false convergence of the operating point; no retries) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Pushing sweeps whose operating point reads as loss (no retries) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Largest difference between the codes built from the one-bit Z matrices and the whole circuit swept directly at 13 codes (loadcode bench) | at most 0.05 | 0.0028 | ppm | ff_hot | 0.0001 | 0.0028 | met on the schematic |
+| Largest difference between the codes built from the one-bit Z matrices and the whole circuit swept directly at 13 codes (loadcode bench) | at most 0.05 | 0.0027 | ppm | ff_hot | 0.0002 | 0.0027 | met on the schematic |
 | PPF loop gain alpha not below the architecture's 0.5-0.6 window (with margin): a collapsed alpha means a lost cross-coupled pair or a false operating point | at least 0.45 | 0.48234 |  | ff_hot | 0.48234 | 0.58782 | met on the schematic |
 | Rneg search sweeps whose operating point reads as loss (no retries) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Rneg search sweeps with mismatch whose operating point reads as loss (no retries) | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
+| Squarer's input capacitance at 32.768 kHz at its operating point, largest over VDD 0.55-0.70 V (architecture: load on XIN <= 0.3 pF) | at most 300 | 112.42 | fF | ff_hot | 88.72 | 112.42 | met on the schematic |
+| Span of the squarer's input capacitance at 32.768 kHz over VDD 0.55-0.70 V: 20 fF on XIN moves the frequency by about 0.25 ppm at code 0 (a 49 fF load-code step on both pins moves it 1.2-1.3 ppm), 5 % of the pushing row's 5 ppm; a resonance of the squarer's bias loop near 32.768 kHz reads as a span of picofarads | at most 20 | 12.248 | fF | ss_cold | 1.382 | 12.248 | met on the schematic |
+| Failed checks of the search bench at the corner: done comes, the code is the best or next to it, code and done are held | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
 ## Commands
 

@@ -106,6 +106,15 @@ servo took its current from IBIAS; schematic with the OTA extracted):
 (the step's common -82 ppm phase error included): 1.20 ppm across the
 range; not run again on the final squarer.
 
+Recovery after a code change while oscillating (`make codestep-osc`, tt,
+commit 9153de4, schematic with the OTA extracted): the crystal runs at
+code 0 at the settled amplitude, the MSB switches on at 150 cycles, and the
+frequency (20-period windows) stays within 0.5 ppm of its final value from
+7.5 ms after the step (22.3 to -63.9 ppm, the fixed step's common phase
+error included). The codestep row (no motional arm) reads the pins' DC
+back within 5 mV in 31.9 / 66.0 / 17.1 ms; the search waits 125 ms after
+each code change.
+
 With no swing at XIN (before the crystal starts) the squarer rests: its
 first-order duty servo holds G at the first inverter's trip and CLK_OUT
 holds low (runs of the squarer alone with IN at DC at the three corners),
@@ -198,3 +207,26 @@ model's figures with parameters from that run's block simulations):
 | Code 0, small-signal gm, transistors / model | +94.097 / +94.098 ppm | +68.315 / +68.316 ppm | +109.883 / +109.884 ppm | - |
 | Code 255, small-signal gm, transistors / model | -40.937 / -40.937 ppm | -49.082 / -49.082 ppm | -31.019 / -31.017 ppm | - |
 | Settled XIN amplitude, the envelope's estimate (limiter only; oscsettle reads 157.8 / 200.9 / 100.7 mV) | 133 mV | 168 mV | 100 mV | - |
+
+## Not met
+
+From signoff/pending at this commit (each row with its reason there):
+
+- Open findings without a row: the crossing ss 0.55 V 70 C holds XIN -
+  XOUT at 42.5 mV in the OTA bench's operating point (`ss_hot_balance`);
+  the OTA's least stack slack is 20.0 mV at ff 0.70 V 0 C against 30 mV
+  (`ota_stacks_ff_cold`); the RFB reads 0.74 GOhm at bias code 15 at
+  ff_hot, under its 1 GOhm budget (`rfb_bias_code`); the squarer starts in
+  39 cycles at ss_cold against the architecture's aim of 20 (row limit 100,
+  met: `squarer_startup_aim`); CLK_OUT rests high from 1.7 to 5.6 ms after
+  supply-on at ss_cold before the crystal starts (`squarer_idle_pulse`).
+- The project's own rule deck is run by a test, not by signoff, which
+  refuses the setting (`drc_own_rules`, tool).
+- Notes: the squarer's fifth port against the architecture's block table
+  (`squarer_ports`); the operating points' transient fallback at the
+  supply continuation's 0.3 V start at ss_cold (`op_fallback_start`); tool
+  traps met (`known_traps_found`); the crystal's values typed twice in the
+  scripts (`xomeas_crystal`).
+
+Every locked row and every own row is met in the CI run of 4610e22.
+
