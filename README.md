@@ -48,7 +48,7 @@ search's benches.
 
 ## Results
 
-From `.ci/run` (`signoff run signoff/sawxo.toml`) on a clean clone of commit 4610e22 with an empty HOME, 2026-12-25: every row below met; the verdict was SIGNOFF FAIL only because signoff/pending still listed a row that the run met (search_checks), removed since. The OTA is simulated from its extracted layout, the other blocks from their schematics (the table's "on the schematic" is the sign-off's wording for a configuration of kind models); the search and model rows are the real-number model's, with parameters from block simulations at each corner. The drawn OTA's own configuration, `signoff run signoff/sawxo_ota.toml`, ends in SIGNOFF PASS (DRC clean, LVS matching). The table is the run's build/signoff/sawxo/spec/table.md as printed; signoff/pending lists what is open and why; docs/datasheet.md has the per-corner figures and plots.
+From `.ci/run` (`signoff run signoff/sawxo.toml`) on a clean clone of commit d30547e with an empty HOME, 2026-12-25: verdict SIGNOFF PASS (every row met at tt, ss_cold and ff_hot and in the mismatch samples, the four planted faults caught; 23.7 minutes for the whole of CI; the lock check compares the copied limits only where the specification's folder lies beside the project, which that clone did not have). The OTA is simulated from its extracted layout, the other blocks from their schematics (the table's "on the schematic" is the sign-off's wording for a configuration of kind models); the search and model rows are the real-number model's, with parameters from block simulations at each corner. The drawn OTA's own configuration, `signoff run signoff/sawxo_ota.toml`, ends in SIGNOFF PASS (DRC clean, LVS matching). The table is the run's build/signoff/sawxo/spec/table.md as printed; signoff/pending lists the open findings that no row holds; docs/datasheet.md has the per-corner figures and plots.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

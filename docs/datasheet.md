@@ -5,12 +5,11 @@
 **Status.** Every block on transistors; the OTA (with its bias mirror and
 output cascodes) is drawn and every transistor figure below comes from
 simulations of its extracted netlist together with the other blocks'
-schematics, from `signoff run signoff/sawxo.toml` in the clean-clone CI run
-of commit 4610e22 on 2026-12-25 (every row met; that run's verdict was
-SIGNOFF FAIL only because signoff/pending still listed a row that it met,
-removed since; the README names the run of the final commit), unless a
-line says otherwise. Figures of the search and of the real-number model
-say so. What is not met is in signoff/pending.
+schematics, from `signoff run signoff/sawxo.toml` in the clean-clone CI runs
+of commits 4610e22 and d30547e on 2026-12-25 (the same figures in both;
+d30547e: SIGNOFF PASS, the README's table), unless a line says otherwise.
+Figures of the search and of the real-number model say so. Open findings
+that no row holds are in signoff/pending (section Not met).
 
 ## Pins
 
@@ -228,5 +227,5 @@ From signoff/pending at this commit (each row with its reason there):
   traps met (`known_traps_found`); the crystal's values typed twice in the
   scripts (`xomeas_crystal`).
 
-Every locked row and every own row is met in the CI run of 4610e22.
+Every locked row and every own row is met in the CI runs of 4610e22 and d30547e.
 

@@ -7,8 +7,9 @@ words: *met* (the named run shows it), *open* (run, and missed or not yet
 decided: listed in signoff/pending), *not built* (the part that answers it
 does not exist yet: listed in signoff/pending), *fixed* (the case held for
 the plan and the named run shows the fix), *measured* (printed, no limit).
-Figures: `.ci/run` on a clean clone of commit 4610e22, 2026-12-25
-(`signoff run signoff/sawxo.toml`: every row met), and the runs named in a
+Figures: `.ci/run` on clean clones of commits 4610e22 and d30547e,
+2026-12-25 (`signoff run signoff/sawxo.toml`: every row met, the same
+figures in both; d30547e: SIGNOFF PASS), and the runs named in a
 row; the OTA is extracted from its layout, the other blocks are schematic;
 the search and model figures are the model's.
 
