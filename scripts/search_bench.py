@@ -31,25 +31,14 @@ import model_bench as mb  # noqa: E402
 import xomeas as xm  # noqa: E402
 
 
-def in_range_cases():
-    """The self-checking bench's crystals within +/-20 ppm (nine, ends
-    included)."""
-    cases = []
-    for name, plus in lr.CASES_IN:
-        ppm = [float(p.split("=", 1)[1]) for p in plus if p.startswith("+xtal_ppm=")]
-        if len(ppm) == 1 and abs(ppm[0]) <= 20 and "+dead" not in plus:
-            cases.append((name, plus))
-    return cases
-
-
 def main():
     try:
         folder, header, netlist = mb.signoff_env(("ngspice", "verilator"))
         _prm, params, _off, _xtal = mb.block_params(folder, header, netlist)
-        cases = in_range_cases()
-        if len(cases) < 9:
-            raise xm.MeasError(f"{len(cases)} crystals within +/-20 ppm, fewer than nine")
-        results = lr.run_bench(lr.MODEL, params, "env", os.path.join(folder, "search"), 2, cases)
+        if len(lr.CASES_IN) < 9:
+            raise xm.MeasError(f"{len(lr.CASES_IN)} crystals within +/-20 ppm, fewer than nine")
+        results = lr.run_bench(lr.MODEL, params, "env", os.path.join(folder, "search"), 2,
+                               lr.CASES_IN)
         failures, err_max = lr.summarize(results)
         if any(r is None for _, r in results):
             raise xm.MeasError("a crystal's run gave no result")

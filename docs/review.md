@@ -24,7 +24,7 @@ the search and model figures are the model's.
 | R7 | OTA current cannot give 6.5 uS at 70 C | bench `ota`: gm_us and ota_current_na per corner; rneg row at every corner at the worst trimming code | met: gm 5.32 uS at ff_hot (extracted OTA); rneg 336.3 / 327.7 / 269.0 kOhm at tt / ss_cold / ff_hot at the binding code |
 | R8 | Rneg margin and a 0.55 V stack at ss_cold | stacks at ss_cold in each block's header, read from the `ota` and `dac` benches at ss_cold (operating points by continuation in the supply); rneg row at ss_cold | met: least stack slack 32 mV at ss_cold (OTA bench); rneg 327.7 kOhm at ss_cold, 269.0 at ff_hot |
 | R9 | PPF multiplies mismatch | ppf_loop and ppf_loop_mismatch rows (bench `ppf`, operating point by continuation in the supply); rneg_mismatch row | met: alpha 0.587 / 0.588 / 0.482 at tt / ss_cold / ff_hot, 0.554-0.616 over the mismatch samples; rneg_mismatch >= 296.0 kOhm |
-| R10 | Input body-source junction rectifies at the peaks | bench `osc` prints xout_dc_shift_mv at every corner | measured: XOUT DC shift -5.9 / +4.6 / -4.4 mV at tt / ss_cold / ff_hot (osc), -10.4 / -5.1 / -4.9 mV at the settled amplitude (oscsettle); the limiter keeps the input junction's swing inside its window (L3) |
+| R10 | Input body-source junction rectifies at the peaks | bench `osc` prints xout_dc_shift_mv at every corner | measured: XOUT DC shift -5.8 / +4.8 / -4.4 mV at tt / ss_cold / ff_hot (osc), -10.4 / -5.2 / -4.8 mV at the settled amplitude (oscsettle); the limiter keeps the input junction's swing inside its window (L3) |
 | S1 | In oscillation the bank can't trim a -20 ppm crystal at slow capacitors (critical Gm), yet every row passes | Held for the plan: the Pierce equation gives +15.3 ppm at code 0, ss_cold, critical Gm. Bank re-sized to 9.8 pF + 49 fF. The loadcode bench finds the frequency at codes 0, 128 and 255 with the gm cut to its critical value, from the two-port's Z matrix (rows trim_critical_lo >= +20 ppm, trim_critical_hi <= -20 ppm): code 0 at +37.3 ppm (tt) and +50.6 ppm (ff_hot), code 255 at -44.9 and -36.4 ppm | fixed at every corner: code 0 at critical gm +37.0 / +25.7 / +50.4 ppm, code 255 -45.1 / -52.2 / -36.4 ppm (tt / ss_cold / ff_hot); the search bench judges the searched code at the model's critical-Gm frequency: search_error 0.24 / 0.27 / 0.32 ppm, every code the best or next to it |
 | S2 | The search counts before the amplitude settles, so the gm pull can keep a wrong bit | rtl/sawxo_trim.sv waits 65,536 crystal cycles (2.0 s) after start and 4,096 (125 ms, over the codestep row's 100 ms bound) after every code change; bench `search` (scripts/search_bench.py) runs the search around the real-number model in its envelope mode at every corner (parameters from its own block simulations), bench `logic` with the tt parameters | met: the model in its envelope mode starts at the small-signal gm's frequency and moves to the critical Gm's; the search waits 2.0 s before the first count and 125 ms after each code change; search_error 0.24 / 0.27 / 0.32 ppm at tt / ss_cold / ff_hot (bench `search`), logic_bench 0 failed checks |
 | S3 | The supply-current row is read at half to three quarters of the real amplitude | Held for the plan: the osc bench at tt grows only to 1.105 of its start in 200 cycles and reads 0.854 uA. Bench `oscsettle` (benches/osc_settle.sp) brackets the start amplitude between a growing and a decaying envelope (five 60-cycle trials) and reads the current in a run started inside the bracket: 1.147 uA at tt, XIN about 0.4 V peak (rows idd_settled, settle_bracket, op_state_settle) | fixed: idd_settled 0.857 uA at tt at the limiter's settled amplitude (157.8 mV) |
