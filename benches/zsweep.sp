@@ -11,9 +11,13 @@ zsweep: impedance at the crystal pins for all 256 load codes, bias code 8
 * capacitors), so the Y matrix at any code is Y(0) plus the sum of
 * Y(2^k) - Y(0) over its bits; scripts/zx_post.py builds the 256 codes so,
 * finds each zero of Im(Z_motional + Z), and the frequency at codes 0, 128
-* and 255 with the gm cut to its critical value. Codes 85, 127, 170 and 254:
-* the floating Z alone, to which the built codes are held
-* (compose_err_max_ppm). 31 operating points in place of 256.
+* and 255 with the gm cut to its critical value. Codes 85, 127, 170 and 254
+* and both codes of each carry into bits 5 to 7 (31/32, 63/64, 95/96,
+* 127/128, 159/160, 191/192, 223/224): the floating Z alone, to which the
+* built codes are held (compose_err_max_ppm); the carries' own steps, each
+* code simulated whole at its own operating point, give carry_step_min_ppm
+* (a carry swaps the off plates' holders of several bits for one bit's, so
+* their conductance moves most there). 41 operating points in place of 256.
 .include xtal.inc
 .include top_env.inc
 .include ../circuits/sawxo_top.sp
@@ -40,9 +44,9 @@ source seeded.sp
 destroy all
 let nfalse = 0
 let vh = @vvddh[dc]
-compose clist values 0 1 2 4 8 16 32 64 128 85 127 170 254
+compose clist values 0 1 2 4 8 16 32 64 128 85 127 170 254 31 63 95 96 159 160 191 192 223 224
 let n = 0
-while n < 13
+while n < 23
   let code = clist[n]
   let k = 0
   while k < 8

@@ -13,7 +13,10 @@ sweep's zero-reactance frequency with the crystal's motional arm, and prints:
             eight one-bit codes (zmN_cCODE.txt; see loadcode()):
             step_max_ppm, step_min_ppm, range_ppm, compose_err_max_ppm
             (largest difference from the floating sweeps the deck also
-            made), f_code0_ppm, f_code128_ppm, f_code255_ppm, and at codes
+            made); carry_step_min_ppm, the least step over the carries
+            into bits 5 to 7 from the floating sweeps at both codes of
+            each (each code simulated whole), and each carry's step
+            (carry_step_cCODE_ppm, CODE the upper code); f_code0_ppm, f_code128_ppm, f_code255_ppm, and at codes
             0, 128 and 255 the frequency with the gm cut to its critical
             value (the settled oscillation): f_codeN_crit_ppm; each bit's
             on-minus-off C and G at XIN and XOUT (bitK_dc_xin_ff, ...)
@@ -64,7 +67,18 @@ def check_rneg_search(codes, ppm, lo=-20.0):
 
 
 BIT_CODES = [1 << k for k in range(8)]
-CHECK_CODES = [85, 127, 170, 254]
+# carries into bits 5 to 7: (lower code, upper code)
+CARRIES = [(c - 1, c) for c in range(32, 256, 32)]
+CHECK_CODES = sorted({85, 127, 170, 254} | {c for pair in CARRIES for c in pair})
+
+
+def carry_steps(direct):
+    """Each carry's step from the floating sweeps at both its codes,
+    positive where the upper code lowers the frequency: {upper code: ppm}."""
+    missing = [c for pair in CARRIES for c in pair if (c, None) not in direct]
+    if missing:
+        raise xm.MeasError(f"loadcode: no floating sweep at carry codes {missing}")
+    return {hi: direct[(lo, None)][1] - direct[(hi, None)][1] for lo, hi in CARRIES}
 
 
 def loadcode(folder, direct):
@@ -101,6 +115,10 @@ def loadcode(folder, direct):
     print(f"step_min_ppm = {smin:.4f}")
     print(f"range_ppm = {rng:.3f}")
     print(f"compose_err_max_ppm = {err:.4f}")
+    carries = carry_steps(direct)
+    print(f"carry_step_min_ppm = {min(carries.values()):.4f}")
+    for hi, step in carries.items():
+        print(f"carry_step_c{hi}_ppm = {step:.4f}")
     print(f"f_code0_ppm = {ppm[0]:.3f}")
     print(f"f_code128_ppm = {ppm[128]:.3f}")
     print(f"f_code255_ppm = {ppm[255]:.3f}")

@@ -15,6 +15,7 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import xomeas as xm  # noqa: E402
 import osc_post  # noqa: E402
+import zx_post  # noqa: E402
 
 
 def pierce_z(f, c1, c2, c0, gm, go):
@@ -244,9 +245,10 @@ def figures(out):
     return {k.strip(): float(v) for k, v in (ln.split("=") for ln in out.splitlines() if "=" in ln)}
 
 
-def write_bank_case(folder, f, c_of_code, checks=(85, 127, 170, 254)):
+def write_bank_case(folder, f, c_of_code, checks=tuple(zx_post.CHECK_CODES)):
     """The loadcode deck's files for a Pierce circuit whose node capacitance
-    at each code is c_of_code(code) (F, both nodes)."""
+    at each code is c_of_code(code) (F, both nodes); floating sweeps at the
+    check codes (the carries' codes among them)."""
     for code in [0] + [1 << k for k in range(8)]:
         c = c_of_code(code)
         write_zm(folder, code, f, pierce_zmatrix(f, c, c, 1.2e-12, 6.4e-6, 0.3e-6))
@@ -283,6 +285,52 @@ def test_zx_post_loadcode_builds_the_codes(tmp_path):
     assert fig["f_code0_crit_ppm"] == pytest.approx(xm.ppm(f_ref), abs=0.02)
     os.remove(tmp_path / "zm2_c16.txt")
     assert run_post("zx_post.py", tmp_path, "loadcode").returncode != 0
+
+
+def test_zx_post_loadcode_carry_steps(tmp_path):
+    # A linear bank: each carry's step is one 50 fF step of the closed form.
+    f = np.linspace(32755.0, 32785.0, 7)
+    write_bank_case(str(tmp_path), f, lambda code: 14e-12 + code * 50e-15)
+    r = run_post("zx_post.py", tmp_path, "loadcode")
+    assert r.returncode == 0, r.stderr
+    fig = figures(r.stdout)
+
+    def closed(code):
+        c = 14e-12 + code * 50e-15
+        return xm.ppm(xm.zero_reactance(f, pierce_z(f, c, c, 1.2e-12, 6.4e-6, 0.3e-6))[0])
+    for hi in (32, 128, 192, 224):
+        assert fig[f"carry_step_c{hi}_ppm"] == pytest.approx(closed(hi - 1) - closed(hi), abs=1e-3)
+    assert 0.2 < fig["carry_step_c192_ppm"] < 2
+    # the least is the last carry's (the largest load gives the smallest step)
+    assert fig["carry_step_min_ppm"] == pytest.approx(fig["carry_step_c224_ppm"], abs=1e-4)
+    assert fig["carry_step_min_ppm"] < fig["carry_step_c32_ppm"]
+
+
+def test_zx_post_loadcode_carry_step_sign(tmp_path):
+    # Code 192 swept whole with 75 fF less than its bits' sum (at both pins):
+    # the carry 191 to 192 raises the frequency by half an LSB's step, a
+    # negative step, and it is the least; the same deficit at 160 instead
+    # moves the least there (the worst is picked in either order).
+    f = np.linspace(32755.0, 32785.0, 7)
+
+    def closed(c):
+        return xm.ppm(xm.zero_reactance(f, pierce_z(f, c, c, 1.2e-12, 6.4e-6, 0.3e-6))[0])
+    for low in (192, 160):
+        folder = tmp_path / f"c{low}"
+        folder.mkdir()
+        write_bank_case(str(folder), f, lambda code: 14e-12 + code * 50e-15 - (75e-15 if code == low else 0))
+        r = run_post("zx_post.py", folder, "loadcode")
+        assert r.returncode == 0, r.stderr
+        fig = figures(r.stdout)
+        step = fig[f"carry_step_c{low}_ppm"]
+        expect = closed(14e-12 + (low - 1) * 50e-15) - closed(14e-12 + low * 50e-15 - 75e-15)
+        assert expect < -0.05
+        assert step == pytest.approx(expect, abs=1e-3)
+        assert fig["carry_step_min_ppm"] == pytest.approx(step, abs=1e-4)
+    # a carry code without its floating sweep fails
+    os.remove(tmp_path / "c192" / "z_c191.txt")
+    r = run_post("zx_post.py", tmp_path / "c192", "loadcode")
+    assert r.returncode != 0 and "191" in r.stderr
 
 
 def test_zx_post_loadcode_compose_error_shows(tmp_path):
