@@ -6,11 +6,15 @@ import sys
 # switch and holder sizes per bit
 WSW = {7: 0.6, 6: 0.3, 5: 0.15, 4: 0.15, 3: 0.15, 2: 0.15, 1: 0.15, 0: 0.15}
 NST = 3
-# off-plate source units per bit: the switch's leakage grows with its width
+# off-plate source units per bit (fingers of WHU/LHU): bits 6 and 7 carry
+# their wider switches' leakage
 NHU = {7: 4, 6: 2, 5: 1, 4: 1, 3: 1, 2: 1, 1: 1, 0: 1}
-# holder length per bit: bits 0 and 1 at half the unit's current (8 um), so
-# that their conductance stays well under w C_bit (LSB: 10 nS) at ff_hot
-LHB = {0: 2, 1: 2}
+# holder length per bit, in units of LHU: bits 0-3 at a quarter of a unit's
+# current, bit 4 at half. A carry into bit m trades the off plates' holder
+# conductance of bits 0..m-1 for bit m's, so the holders grow with the bit
+# (1/4, 1/4, 1/4, 1/4, 1/2, 1, 2, 4 units) and the lower bits' together stay
+# near bit m's at every carry (header: holders and monotonic codes)
+LHB = {0: 4, 1: 4, 2: 4, 3: 4, 4: 2}
 # holder unit: 0.6u/4u PMOS (W/L of the first cut's 0.15u/1u at 16x the
 # area): a plate's holder conductance at PAD moves the frequency, and with
 # 0.15u/1u units their mismatch made one of 8 samples non-monotonic
@@ -56,25 +60,47 @@ L.append("""* sawxo_load_bank: switched cap_cmim load of one crystal pin.
 *   bcs and wcs (MSB against 128 units): monotonic. Each device draws its own
 *   mismatch, whose sigma the kit scales with area as for repeated units.
 * Off bit (design review L1): the switch is off and the switched node is
-*   pulled towards VDD by a bias-defined source MPH (0.6u/4u PMOS units, each
-*   a 1/12 copy of a ~1.2 nA reference), >= 2x the off stack's leakage at
-*   ff_hot (49 pA a 0.15 um stack). The node sits
-*   where MPH leaves saturation: its DC conductance G = (I - I_leak)/Ut is
-*   a few nS (bank bench; >= 10 pS at every corner), so no plate floats at leakage
-*   level; the off bit leaves its switched-node parasitic in series and
-*   G (wC_bit)^2-scaled loss at PAD. The inner nodes of the off stack are
+*   held by a bias-defined PMOS source MPH against the off stack's leakage.
+*   A holder unit (0.6u/4u) carries 1/12 of MPHR's reference: in the whole
+*   circuit 0.29 / 0.44 / 0.71 nA at ss_cold / tt / ff_hot (0.93 nA at ff,
+*   0.70 V, 0 C), 24 / 37 / 59 / 77 pA a unit; an off 0.15 um stack leaks
+*   fA at ss_cold, ~2 pA at tt, ~6 pA at ff 0 C and ~60 pA at ff_hot with its plate high
+*   (operating points at code 0). Where MPH out-pulls the stack the plate
+*   sits just under VDD, where MPH leaves saturation; where the stack
+*   out-pulls MPH (bits 0-4 at ff_hot, whose holders are a quarter and a
+*   half unit) it sits 17-50 mV above VSS. Either way its DC conductance is
+*   about |I_MPH - I_leak|/Ut: 0.25-3 nS at the corners, dipping near the
+*   temperature where the two are equal (ff, 0.70 V: 8.5 pS for bits 0-3 at
+*   34 C, 12.6 pS for bit 4 at 56 C); no plate floats at fA level. The off
+*   bit leaves its switched-node parasitic in series and its plate's
+*   conductance as loss at PAD: about G for the large bits, G (wC)^2 /
+*   (G^2 + (wC)^2) for the small. The inner nodes of the off stack are
 *   held by thick-oxide NMOS sinks MNS (~3 / 6 / 13 pA at ss_cold / tt /
 *   ff_hot, a 1/16 copy of MPSR's reference): at ss_cold, where the stack
 *   leaks fA, they pull the inner nodes to VSS and hold them there with
 *   G = I/Ut >= 100 pS (left at leakage level, those nodes made the whole
 *   circuit's operating point fail at ss_cold); at ff_hot they are small
-*   beside the stack's own 49 pA, which keeps its stack effect.
+*   beside the stack's own ~60 pA, which keeps its stack effect.
+* Holders and monotonic codes: a conductance at a pin moves the frequency,
+*   and a carry into bit m turns bits 0..m-1 off and bit m on, so the pin
+*   gains the lower bits' off-plate conductance and loses bit m's (less bit
+*   m's on-switch loss, (wC_m)^2 Ron). Each bit's holder therefore grows
+*   with the bit (1/4, 1/4, 1/4, 1/4, 1/2, 1, 2, 4 units for bits 0-7): at
+*   ff, 0.70 V, 0 C, VDDH 1.08 V, where the holders conduct most (the stacks
+*   leak little), the bits' off-minus-on conductance at a pin is 0.56, 0.59,
+*   0.59, 0.56, 1.26, 2.26, 3.69 and 7.41 nS (loadcode bench), so a carry
+*   adds at most 2.1 nS (into bits 6 and 7) beside its one-LSB step of
+*   capacitance; the carries' steps there are >= 0.28 ppm.
 * Amplitude window (L3): the off plate follows PAD; above VDD the holder
 *   conducts in reverse and clamps the positive peaks, so the plate's DC
 *   drops to about VDD - amplitude and its troughs reach VDD - 2 x amplitude:
 *   the switch junctions stay reverse-biased for amplitudes up to VDD/2
-*   (0.275 V at 0.55 V). A code change moves the plate by ~VDD - amplitude
-*   and kicks the pin by that times C_bit/C_node (codestep bench, L5).
+*   (0.275 V at 0.55 V). A plate resting near VSS (bits 0-4 at ff_hot)
+*   swings about its 17-50 mV rest: at ff_hot's settled ~100 mV (code 128) its
+*   troughs reach about 0.1 V below VSS, a forward bias far below the
+*   junction's conduction. A code change moves a high plate by ~VDD -
+*   amplitude and kicks the pin by that times C_bit/C_node (codestep bench,
+*   L5).
 *   (Resting the off plates at VSS instead, held by thick-oxide pA sinks,
 *   moves no charge on a code change, but at power-on the rising pins lift
 *   the plates and the sinks take ~200 ms to bring them back at ss_cold:
@@ -83,16 +109,18 @@ L.append("""* sawxo_load_bank: switched cap_cmim load of one crystal pin.
 *   1.08 V, VDS < 1 mV; off bit: switched node just under VDD, stack VDS
 *   ~0.55 V.
 .subckt sawxo_load_bank PAD LOAD0 LOAD1 LOAD2 LOAD3 LOAD4 LOAD5 LOAD6 LOAD7 IBIAS VDD VSS""")
-L.append("""* Off-plate source bias: MPHR copies the OTA's 50 nA mirror (~1.2 nA), the
-*   NMOS mirror MNHD/MNHC turns it into a sink from VBH, and the 12-unit PMOS
+L.append("""* Off-plate source bias: MPHR copies the OTA's 50 nA mirror, the NMOS
+*   mirror MNHD/MNHC turns it into a sink from VBH, and the 12-unit PMOS
 *   diode MPHD sets VBH so that each holder unit carries 1/12 of it.
-* MPHR: 0.3u/16u, gate on the OTA's bias net (M0, W/L 1) - ~1.2 nA (1.0-1.5 nA over corners; the
-*   narrow-width effect keeps it well under the W/L ratio); L >= 2 um""")
+* MPHR: 0.3u/16u, gate on the OTA's bias net (M0, W/L 1, its body at VCM) -
+*   0.29 / 0.44 / 0.71 nA at ss_cold / tt / ff_hot in the whole circuit (the
+*   narrow-width effect and M0's forward body bias keep it well under the
+*   W/L ratio; the bank bench's M0 copy, body at VDD, gives 0.92-1.53 nA); L >= 2 um""")
 L.append(mos("XMPHR", "NH", "IBIAS", "VDD", "VDD", "sg13_lv_pmos", 0.3, 16))
 L.append("* MNHD/MNHC: 2u/2u sg13_hv_nmos 1:1 mirror - thick oxide: no nA leakage at VGS = 0 at ff_hot\n*   (sg13_lv NMOS longer than 0.13 um conduct nA there); 4 um^2 each, as its error shifts every holder")
 L.append(mos("XMNHD", "NH", "NH", "VSS", "VSS", "sg13_hv_nmos", 2, 2))
 L.append(mos("XMNHC", "VBH", "NH", "VSS", "VSS", "sg13_hv_nmos", 2, 2))
-L.append("* MPHD: 12 x 0.6u/4u PMOS diode - sets VBH for the 0.6u/4u holder units (~0.1 nA a unit)")
+L.append("* MPHD: 12 x 0.6u/4u PMOS diode - sets VBH for the 0.6u/4u holder units (24-59 pA a unit over the corners)")
 L.append(f"XMPHD VBH VBH VDD VDD sg13_lv_pmos w=7.2u l=4u ng=12 ad=1.04p as=1.22p pd=14.9u ps=16.7u")
 L.append("""* Inner-node sink bias: MPSR, 0.15u/32u on the OTA's bias net (~40-205 pA),
 *   into MNSD, a 16 x 1u/1u sg13_hv_nmos diode (thick oxide: 0.6 pA at
@@ -116,7 +144,7 @@ for k in range(8):
     w = WSW[k]
     L.append(f"* MSW{k}A-C: switch, 3 in series, W {w:g} um: Ron limit {ron_lim:g} kOhm at ss_cold"
              f" ({'4.7' if k == 7 else '9.6' if k == 6 else '11.2'} kOhm in the bank bench); minimum L: the halo gives"
-             f" L = 0.13 um the lowest off leakage; the stack cuts it ~4x (49 pA at ff_hot for W 0.15 um)")
+             f" L = 0.13 um the lowest off leakage; the stack cuts it ~4x (~60 pA at ff_hot for W 0.15 um)")
     nodes = [node, f"B{k}_1", f"B{k}_2", "VSS"]
     for j, tag in enumerate("ABC"):
         L.append(mos(f"XMSW{k}{tag}", nodes[j], f"LOAD{k}", nodes[j + 1], "VSS", "sg13_lv_nmos", w, 0.13))
@@ -125,9 +153,13 @@ for k in range(8):
         L.append(mos(f"XMNS{k}{tag}", f"B{k}_{j}", "VNS", "VSS", "VSS", "sg13_hv_nmos", 1, 1))
     nu = NHU[k]
     lh = LHB.get(k, 1)
-    L.append(f"* MPH{k}: off-plate source, {nu} x {WHU:g}u/{LHU * lh:g}u PMOS finger(s), gate VBH: {nu} unit(s) of the"
-             f" 12-unit diode MPHD{' at twice its length' if lh != 1 else ''}, >= 2x the off stack's leakage at ff_hot ({nu * 49} pA for W {w:g} um);"
-             f" its channel, in the linear region at the plate's level, adds a few fF of leftover")
+    share = f"{nu / lh:g}" if lh == 1 else f"1/{lh}"
+    hold = ("holds the plate just under VDD at every corner" if nu * 0.15 / lh >= w
+            else f"holds the plate just under VDD at ss_cold, tt and ff 0 C; at ff_hot the {w:g} um stack"
+                 " out-pulls it and the plate rests near VSS")
+    L.append(f"* MPH{k}: off-plate source, {nu} x {WHU:g}u/{LHU * lh:g}u PMOS finger(s), gate VBH: {share} unit(s) of the"
+             f" 12-unit diode MPHD, the bit's share of holder conductance (header: holders and monotonic codes);"
+             f" {hold}; its channel, in the linear region at a high plate, adds a few fF of leftover")
     if nu == 1:
         L.append(mos(f"XMPH{k}", node, "VBH", "VDD", "VDD", "sg13_lv_pmos", WHU, LHU * lh))
     else:

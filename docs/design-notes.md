@@ -56,6 +56,59 @@ signoff/sawxo.toml BENCH --corner C --samples 0` unless said otherwise).
   <= 5.1 nA; poweron 49.4 ms and codestep 81.1 ms at ss_cold. The trade
   stays: holder current (plates' speed) against holder conductance
   (frequency at the carries).
+- **Carry 191 to 192 not monotonic at ff, 0.70 V, 0 C, VDDH 1.08 V.**
+  Symptom: row load_monotonic_ff_cold (loadcode bench at that crossing,
+  each carry into bits 5-7 simulated whole at both codes; commit 14160f9):
+  -0.002 ppm at 191 to 192, +0.019 at 223 to 224, +0.040 at 127 to 128;
+  the composed smallest step 0.0011 ppm. The same bench at 16 crossings
+  (a scratch configuration that adds the `make crossings` corners and six
+  more) read 0.008 ppm at ff 0.55 V 0 C, 0.015 at ff 0.70 V 0 C with VDDH
+  1.32 V and 0.056 at sf 0.70 V 0 C; the three corners 0.146-0.223. Cause:
+  the off plates' holders. A plate's conductance |I_MPH - I_leak|/Ut is
+  largest where the stack leaks least and the holder copies most (ff,
+  cold: a unit 77 pA, its stack 6 pA), and shows at the pin as loss; a
+  carry into bit m turns bits 0..m-1 off and bit m on. With one holder unit
+  on bits 2-5 (bits 0 and 1 at half) the bits' off-minus-on conductance at
+  a pin read 1.32, 1.39, 2.95, 2.96, 2.83, 2.26, 3.69, 7.40 nS there, so
+  the carries into bits 5, 6 and 7 added 9.2, 10.0 and 10.0 nS a pin
+  beside one LSB of capacitance, and the conductance's pull upwards
+  cancelled the capacitance's. Attempts, each the loadcode and bank benches
+  at the three corners and the crossing: (1) holders binary from bit 3 (1/2,
+  1/2, 1, 1, 2, 4, 8, 16 units for bits 0-7) and switches 0.3, 0.6 and 1.2
+  um on bits 5-7: carries >= 0.24 ppm, but the MSB's off leftover
+  31.6 fF at ff_hot (limit 12): the bank bench reads the holder's
+  conductance G also as capacitance, G^2/(w^2 C_bit), 20 fF at the MSB's
+  69 nS; and a false operating point in the loadcode sweep at ss_cold; (2)
+  the same with 0.3u/2u units (a quarter of the gate area): leftover 28.9
+  fF, so not the gate's channel; (3) bits 0-3 at half a unit, bits 4-7 at
+  1, 2, 4, 8, switches 0.6 and 1.2 um on bits 6 and 7: smallest steps 0.185-0.222
+  ppm, leftover 12.5 fF; (4) bits 0-3 at a quarter of a unit,
+  bit 4 at half, bits 5-7 at 1, 2, 4 as before, switches 0.6 and 1.2 um on
+  bits 6 and 7: steps >= 0.18 ppm and leftover 7.2 fF, but one pushing
+  sweep at ss_cold (code 128, 0.65 V) converged to a false operating point
+  (10.2 ppm, op_state_pushing 1; the same deck converged with these
+  holders and the former switches, and with wider switches and half-unit
+  holders on bits 0-4). Fix: attempt 4's holders with the switches as they were (and, as
+  a check, with 0.9 and 0.45 um switches on bits 7 and 6: steps within
+  0.001 ppm): each bit's holder grows with the bit, so the lower bits' off
+  conductance together stays near bit m's at each carry. At the crossing the
+  off-minus-on conductance reads 0.56, 0.59, 0.59, 0.56, 1.26, 2.26, 3.69,
+  7.41 nS and a carry adds at most 2.1 nS: carries >= 0.28 ppm, composed
+  smallest step 0.235 ppm; the three corners' smallest steps 0.205 / 0.184
+  / 0.192 ppm at tt / ss_cold / ff_hot, >= 0.197 ppm over 10 mismatch
+  samples at tt, and >= 0.171 ppm at all 16 crossings (ff_hot with slow
+  passives the least); leftover <= 6.9 fF, leakage <= 4.8 nA; rneg 268.9
+  kOhm at ff_hot, pushing <= 2.82 ppm, poweron 38.0 ms and codestep 65.9 ms
+  at ss_cold. At ff_hot the quarter- and half-unit holders of bits 0-4
+  lose to their stacks' ~60 pA and those plates rest 17-50 mV above VSS;
+  between, where a holder's current equals its stack's leakage, the plate's
+  conductance dips (ff, 0.70 V: 8.5 pS for bits 0-3 near 34 C, 12.6 pS for
+  bit 4 near 56 C, by a 1 pA probe at the operating point; the former
+  half-unit bits 0 and 1 dipped to 12 pS near 55 C). The bank bench's IBIAS
+  fixture (a copy of M0 with its body at VDD) gives MPHR 1.20 / 0.92 /
+  1.53 nA at tt / ss_cold / ff_hot, the whole circuit 0.44 / 0.29 / 0.71
+  nA, so the bank bench reads its holders 2.2-3.2 times stronger than they
+  are (signoff/pending bank_bench_bias).
 
 ## Bias DAC (sawxo_bias_dac)
 

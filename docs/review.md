@@ -35,3 +35,4 @@ the search and model figures are the model's.
 | L5 | A load-code change kicks both pins | bench `codestep` (row codestep, MSB on and off, at every corner); `make codestep-osc` (with the motional arm) | met: 31.9 / 66.0 / 17.1 ms at tt / ss_cold / ff_hot (limit 100); with the motional arm (`make codestep-osc`, tt) the frequency is back within 0.5 ppm of its final value 7.5 ms after the MSB switches on (9153de4) |
 | L6 | The jitter estimate reads the wrong noise | jitter stretch row: benches/jitter.sp now sums the tank-filtered noise at XIN (motional arm present, 32768 +- 200 Hz) and the decision node's noise referred to XIN, over the slope at the settled amplitude | measured (stretch): 7,975 / 9,770 / 7,890 ps at tt / ss_cold / ff_hot, an estimate by the method of the bench header |
 | L7 | The locked idd row is read below the settled amplitude | rows idd and idd_settled | met: idd 0.848 uA (osc, start at 0.5 of the amplitude estimate), idd_settled 0.857 uA at tt |
+| X1 | Carry 191 to 192 ran 0.002 ppm fast at ff, 0.70 V, 0 C, VDDH 1.08 V: off plates' holder conductance | row load_monotonic_ff_cold (loadcode bench, carries simulated whole) | fixed: holders grow with the bit; carries there >= 0.28 ppm |
