@@ -13,7 +13,8 @@ oscsettle: supply current at the settled amplitude, bias code 8, load code 128
 * cycles 20-30 (the first 20 let the nodes and the XOUT level settle) means
 * the start lies below the settled amplitude. Five geometric bisections of
 * 50..400 mV narrow a factor of 8 to 8^(1/32) = 1.067 (the amplitude
-* limiter sawxo_alim designs the amplitude to 100-250 mV). The bracket must
+* limiter sawxo_alim sets 100-250 mV at this load code, 128; at ff_hot the
+* low load codes settle below 100 mV). The bracket must
 * have seen both a growing and a decaying run (bracket_found = 1), else the
 * settled amplitude lies outside it and the row fails.
 * Each run's operating point is checked: |XIN - XOUT| at t = 0 (the RFB

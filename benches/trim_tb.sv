@@ -8,7 +8,7 @@
 //
 // A run: reset, start, wait for done (time-out T_DONE_S fails), then
 //   - sweep a second model instance (u_probe, same plusargs) over the 256
-//     codes: its frequency at the critical Gm (the settled oscillation);
+//     codes: its frequency at the critical Gm (the model's settled state);
 //   - crystal within +/-20 ppm: the code's error against freq_crit_hz
 //     within 3 ppm, and the code the best one or next to it;
 //   - crystal beyond +/-20 ppm: the bank cannot reach it (else the case

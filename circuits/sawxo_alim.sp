@@ -1,7 +1,8 @@
 * sawxo_alim: amplitude limiter across the crystal pins (design review L3).
 * Ports: XIN XOUT
-* Budget: sets the settled amplitude to 100-250 mV peak at XIN at every
-*   corner and VDD; at rest (|XIN - XOUT| within the DC offset, < 20 mV) it
+* Budget: sets the settled amplitude to 100-250 mV peak at XIN at load code
+*   128 at every corner and VDD (oscsettle bench); at ff_hot the low load
+*   codes settle below 100 mV; at rest (|XIN - XOUT| within the DC offset, < 20 mV) it
 *   conducts a few pA (>= 5 GOhm, against the RFB's >= 1 GOhm) and adds
 *   ~10 fF to each pin; no current from either supply.
 * Structure: two PMOS diodes in antiparallel between the pins, each in its

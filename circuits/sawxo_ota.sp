@@ -58,7 +58,8 @@
 * Amplitude window (design review L3): at XIN's troughs M1's source-body
 *   junction is forward-biased by VSB + A; kept <= 0.45 V (R10), so with
 *   VSB ~0.19-0.20 V the OTA was designed for A <= 0.25 V peak at XIN (the
-*   limiter sawxo_alim keeps the settled amplitude at 100-250 mV).
+*   limiter sawxo_alim keeps the settled amplitude at 100-250 mV at load
+*   code 128; at ff_hot the low load codes settle below 100 mV).
 * Lead capacitor CFF (XIN -> B): B lags by its own pole (gate of MNB); CFF
 *   injects j*w*C into B, in phase with B's signal, and cancels the lag; both
 *   scale with 1/g of the node, so the cancellation holds over corners.

@@ -58,7 +58,7 @@
 //     arm's slope 2 pi (Lm + 1/(w^2 Cm)) kept inside a bisection bracket.
 //     Rneg = -Re Z there.
 //   Critical Gm: s_c, found by regula falsi (Illinois) on Rneg(s) = Rm in
-//     (0, 1): the settled oscillation; freq_crit_hz is the zero at s_c.
+//     (0, 1): the model's settled state; freq_crit_hz is the zero at s_c.
 //   Envelope (+gm=env), a model assumption: the XIN amplitude A follows
 //       dA/dt = A (Rneg(s(A)) - Rm) / (2 Lm)
 //     with the large-signal transconductance Gm(A) = s(A) gm,

@@ -37,7 +37,7 @@ PARAMS_TT = "tests/cases/sawxo_xo_tt.params"
 # (name, plusargs): nine crystals within +/-20 ppm, uneven values and both
 # ends (the search bench, scripts/search_bench.py, runs all nine at every
 # corner); one beyond the bank's reach at each end (the bank reaches +25 to
-# +50 ppm at code 0 and -36 to -52 ppm at 255 at the critical gm, so
+# +50 ppm at code 0 and -36 to -52 ppm at 255 at the model's critical gm, so
 # +/-35 ppm is within reach at some corners); xo_clk dead. Two start as a
 # held level.
 CASES_IN = [

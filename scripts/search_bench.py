@@ -14,8 +14,8 @@ SIGNOFF_NETLIST set; every file is written in SIGNOFF_DIR:
    nine crystals within +/-20 ppm (CASES_IN), the model in its envelope
    mode: the crystal starts from a small amplitude at the small-signal gm's
    frequency and moves to the critical Gm's as the amplitude settles (S1,
-   S2); the searched code is judged at the critical Gm (the settled
-   oscillation), within 3 ppm and at the best code or next to it.
+   S2); the searched code is judged at the critical Gm (the model's
+   settled state), within 3 ppm and at the best code or next to it.
 3. Prints error_max_ppm (the largest |error| of the nine) and failures (the
    bench's failed checks, a run without its result counting as one).
 

@@ -18,7 +18,8 @@ sweep's zero-reactance frequency with the crystal's motional arm, and prints:
             each (each code simulated whole), and each carry's step
             (carry_step_cCODE_ppm, CODE the upper code); f_code0_ppm, f_code128_ppm, f_code255_ppm, and at codes
             0, 128 and 255 the frequency with the gm cut to its critical
-            value (the settled oscillation): f_codeN_crit_ppm; each bit's
+            value (a state of the model, not the settled oscillation):
+            f_codeN_crit_ppm; each bit's
             on-minus-off C and G at XIN and XOUT (bitK_dc_xin_ff, ...)
   pushing:  shift_ppm (largest spread across VDD at any code), and the spread
             at each code

@@ -166,7 +166,7 @@ def test_critical_gm_meets_rm(icarus, tmp_path):
     f0, rneg = xm.zero_reactance(f, xm.pin_z_from_y(*y, s=s), LM, CM, RM)
     assert rneg == pytest.approx(RM, rel=1e-5)
     assert ppm_diff(f0, f_crit) < 0.01
-    # the settled oscillation lies below the small-signal frequency
+    # the critical-Gm state lies below the small-signal frequency
     assert out[0][1] < out[0][0] - 10 * 32768e-6
     assert 0.01 < s < 0.5
 

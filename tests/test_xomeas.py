@@ -275,7 +275,7 @@ def test_zx_post_loadcode_builds_the_codes(tmp_path):
     assert fig["bit0_dc_xin_ff"] == pytest.approx(50.0, rel=1e-4)
     assert fig["bit7_dc_xout_ff"] == pytest.approx(6400.0, rel=1e-4)
     assert abs(fig["bit7_dg_xout_ns"]) < 1e-3
-    # the settled (critical-gm) frequency lies below the small-signal one,
+    # the critical-gm frequency lies below the small-signal one,
     # the more so at the smallest load
     assert fig["f_code0_crit_ppm"] < fig["f_code0_ppm"]
     assert fig["f_code255_crit_ppm"] < fig["f_code255_ppm"]

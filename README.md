@@ -9,7 +9,8 @@ sustaining transconductor is a bulk-driven sg13_lv PMOS OTA whose body
 transconductance is boosted by a cross-coupled NMOS pair (partial positive
 feedback). An 8-bit load bank on each crystal pin trims the frequency; a
 4-bit bias DAC sets the OTA's current; two antiparallel PMOS diodes across
-the pins (sawxo_alim) set the oscillation amplitude to 100-250 mV. The OTA
+the pins (sawxo_alim) set the oscillation amplitude to 100-250 mV at load
+code 128 (at ff_hot the low load codes settle below 100 mV). The OTA
 is drawn (layout/sawxo_ota.py, a klayout.db script) and every whole-circuit
 bench simulates its extracted netlist. The squarer is AC-coupled to XIN
 and biased by a first-order duty servo whose current is a copy of the bias

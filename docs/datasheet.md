@@ -40,14 +40,14 @@ ff_hot as in the specification's locked limits.
 | Negative resistance at the worst trimming code (bias code 8) | 336.3 kOhm | 327.7 kOhm | 269.0 kOhm | >= 200 kOhm | rneg |
 | Supply current, osc bench (start at 0.5 of the amplitude estimate) | 0.848 uA | - | - | <= 1.5 uA at tt | osc |
 | Supply current at the settled amplitude | 0.857 uA | - | - | <= 1.5 uA at tt | oscsettle |
-| XIN amplitude, settled (half peak-to-peak) | 157.8 mV | 200.9 mV | 100.7 mV | 100-250 mV | oscsettle |
+| XIN amplitude, settled (half peak-to-peak), load code 128 (at ff_hot the low load codes settle below 100 mV) | 157.8 mV | 200.9 mV | 100.7 mV | 100-250 mV | oscsettle |
 | CLK_OUT duty at the settled amplitude | 49.6 % | 48.6 % | 47.8 % | 45-55 % | oscsettle |
 | Supply-on to every probed node within 10 mV of its operating point | 13.2 ms | 37.6 ms | 1.6 ms | <= 50 ms | poweron |
 | MSB on and off: pins back within 5 mV (no motional arm) | 31.9 ms | 66.0 ms | 17.1 ms | <= 100 ms | codestep |
 | Largest load-code step | 1.38 ppm | 1.18 ppm | 1.35 ppm | <= 2 ppm | loadcode |
 | Smallest load-code step (nominal; 8 mismatch samples at tt: >= 0.146) | 0.148 ppm | 0.146 ppm | 0.223 ppm | >= 0 | loadcode |
 | Load range, code 0 to 255 (small-signal gm) | 135.0 ppm | 117.4 ppm | 140.9 ppm | >= 40 ppm | loadcode |
-| Code 0 / code 255 at critical gm (the settled oscillation) | +37.0 / -45.1 ppm | +25.7 / -52.2 ppm | +50.4 / -36.4 ppm | >= +20 / <= -20 ppm | loadcode |
+| Code 0 / code 255 with the gm cut to its critical value (a state of the model, not the settled oscillation) | +37.0 / -45.1 ppm | +25.7 / -52.2 ppm | +50.4 / -36.4 ppm | >= +20 / <= -20 ppm | loadcode |
 | Frequency shift, VDD 0.55-0.70 V (worst of codes 0, 128, 255) | 2.84 ppm | 2.75 ppm | 2.58 ppm | <= 5 ppm | pushing |
 | Duty cycle at CLK_OUT, squarer at the minimum amplitude (10 mismatch samples at tt: 46.4-52.1 %) | 49.2 % | 48.0 % | 47.2 % | 45-55 % | duty |
 | Squarer start-up from supply-on | 23 cycles | 39 cycles | 9 cycles | <= 100 | sqstart |
@@ -60,7 +60,7 @@ ff_hot as in the specification's locked limits.
 | Load bank: largest off-bit leftover / leakage | 6.6 fF / 3.8 nA | 6.3 fF / 2.8 nA | 7.0 fF / 5.1 nA | <= 12 fF / <= 10 nA | bank |
 | Frequency error after the load-code search (model with the logic, nine crystals from -20 to +20 ppm) | 0.24 ppm | 0.27 ppm | 0.32 ppm | <= 3 ppm | search |
 | Real-number model against the transistors, worst of codes 0, 255 and each bit | 0.0010 ppm | 0.0004 ppm | 0.0026 ppm | <= 1 ppm | model |
-| Period jitter, an estimate from .noise (stretch) | 7,975 ps | 9,770 ps | 7,890 ps | - | jitter |
+| Period jitter, an estimate from .noise (stretch), taking XIN at 158 mV (tt's settled amplitude) at every corner | 7,975 ps | 9,770 ps | 7,890 ps | - | jitter |
 
 The supply current, amplitude and duty figures are the schematic's (OTA
 extracted); the search and model rows are the model's, with parameters
@@ -77,13 +77,18 @@ own rules (LU.b, wide-metal spacing) find no marker on it.
 ![Frequency and negative resistance against the load code](plots/load_code.png)
 
 The load code's frequency is the zero of Im(Z_motional + Z) of the whole
-sustaining circuit, with the OTA's small-signal gm. In oscillation the OTA's
-large-signal Gm falls to its critical value (6-17 % of the small-signal gm
-at tt, model bench) and the frequency lies lower, most at small loads: at
-tt code 0 moves from +94.1 to +37.0 ppm and code 255 from -40.9 to
--45.1 ppm (loadcode and model benches). A crystal within +/-20 ppm of
-nominal stays in range at critical gm at every corner. The load-code
-search (Trim procedure) counts after the amplitude has settled.
+sustaining circuit, with the OTA's small-signal gm. The critical-gm
+figures (the gm cut until the circuit just sustains the crystal: 6-17 % of
+the small-signal gm at tt, model bench; at tt code 0 reads +37.0 ppm there
+against +94.1 ppm small-signal, code 255 -45.1 against -40.9 ppm) are a
+state of the model, not the settled oscillation: at tt and ff_hot the
+limiter, not a fall of the OTA's Gm, bounds the amplitude, and the settled
+frequency lies above the small-signal one at ff_hot and at tt's middle and
+upper codes (below it at ss_cold, where the OTA's own compression bounds
+the amplitude); at ff_hot code 255 leaves a +20 ppm crystal at the end of
+the bank's range.
+The load-code search (Trim procedure) counts after the amplitude has
+settled.
 
 ## Oscillation
 
@@ -92,11 +97,11 @@ search (Trim procedure) counts after the amplitude has settled.
 The limiter sawxo_alim (two 4u/1u PMOS diodes in antiparallel across the
 pins) sets the amplitude: XIN settles at 157.8 mV half peak-to-peak at
 tt, code 128 (oscsettle bench, 0.857 uA), 200.9 mV at ss_cold and
-100.7 mV at ff_hot; the drive level at tt is about 8.5 nW (0.65 uA motional current,
+100.7 mV at ff_hot (at ff_hot the low load codes settle below 100 mV); the drive level at tt is about 8.5 nW (0.65 uA motional current,
 40 kOhm). The osc bench starts the motional current at 0.5 of a 180 mV
 estimate and grows 1.09 / 1.08 / 1.02 times in 200 cycles at tt /
-ss_cold / ff_hot. The settled frequency lies below the small-signal
-figures above by the gm pull (critical gm rows).
+ss_cold / ff_hot. The settled frequency against the small-signal one:
+section Frequency and load code.
 
 Pushing from transients (`make pushing-tran`, tt, code 128, start at
 160 mV, 300 cycles at one fixed step, commit 11c6972, before the squarer's
@@ -165,7 +170,8 @@ The search runs around the real-number model (next section) in the
 sign-off bench `search` at every corner, with the model's parameters from
 that run's own block simulations, for nine crystals from -20 to +20 ppm
 with the model in its envelope mode (the crystal starts small at the
-small-signal gm's frequency and settles to the critical Gm's); the worst
+small-signal gm's frequency and settles to the critical Gm's, the
+model's settled state); the worst
 error after the search is 0.24 / 0.27 / 0.32 ppm at tt / ss_cold / ff_hot
 (limit 3 ppm; CI run of 4610e22, model parameters from the schematic with
 the OTA extracted), and every code is the best or next to it. The logic's own bench

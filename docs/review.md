@@ -30,9 +30,9 @@ the search and model figures are the model's.
 | S3 | The supply-current row is read at half to three quarters of the real amplitude | Held for the plan: the osc bench at tt grows only to 1.105 of its start in 200 cycles and reads 0.854 uA. Bench `oscsettle` (benches/osc_settle.sp) brackets the start amplitude between a growing and a decaying envelope (five 60-cycle trials) and reads the current in a run started inside the bracket: 1.147 uA at tt, XIN about 0.4 V peak (rows idd_settled, settle_bracket, op_state_settle) | fixed: idd_settled 0.857 uA at tt at the limiter's settled amplitude (157.8 mV) |
 | L1 | Nodes held only at leakage level float at DC (off plates, RFB gates) | ngspice's operating point of every whole-circuit bench at every corner, with no kick, retry or rshunt: rows op_state_sweep, op_state_rneg, op_state_rneg_mismatch, op_state_pushing, op_state_osc, op_state_settle; bench `poweron` (row poweron) | fixed: off plates (PMOS sources), inner stack nodes and RFB gates (thick-oxide sinks) are bias-defined; operating points by continuation in the supply (at ss_cold its 0.3 V start point converges only by ngspice's transient fallback: signoff/pending op_fallback_start); poweron 13.2 / 37.6 / 1.6 ms at tt / ss_cold / ff_hot (limit 50) |
 | L2 | The RFB's replica detects XOUT's peaks and has no headroom cold | bench `ota`: RFB small-signal and large-signal R at every corner; rows dc_balance_settled, ota_stacks | fixed: each RFB gate sits a replica VSG under its own pin, its bias from a thin- and a thick-oxide copy; sinks 35-36 mV of slack at ss_cold; settled DC balance 6.9 / 7.1 / 2.4 mV at tt / ss_cold / ff_hot |
-| L3 | The amplitude is set by the rails | bench `oscsettle` at every corner and at VDD 0.55/0.70 V: rows amplitude_settled, amplitude_settled_vdd, duty_settled; each block header states its amplitude window | met: the limiter sawxo_alim (4u/1u) sets 157.8 / 200.9 / 100.7 mV at tt / ss_cold / ff_hot and 157.7-157.8 mV at 0.55 and 0.70 V (window 100-250, little margin at ff_hot); CLK_OUT duty at the settled amplitude 49.6 / 48.6 / 47.8 % |
+| L3 | The amplitude is set by the rails | bench `oscsettle` at every corner and at VDD 0.55/0.70 V: rows amplitude_settled, amplitude_settled_vdd, duty_settled; each block header states its amplitude window | met at load code 128: the limiter sawxo_alim (4u/1u) sets 157.8 / 200.9 / 100.7 mV at tt / ss_cold / ff_hot and 157.7-157.8 mV at 0.55 and 0.70 V (window 100-250, little margin at ff_hot, where the low load codes settle below 100 mV); CLK_OUT duty at the settled amplitude 49.6 / 48.6 / 47.8 % |
 | L4 | Hot input junction current beyond the RFB | rows rneg_mismatch_hot and op_balance_mismatch_hot (10 mismatch samples at ff_hot); `make crossings` at ss 0.55 V 70 C | met: rneg >= 238.9 kOhm and \|XIN - XOUT\| <= 1.0 mV at the operating point over 10 mismatch samples at ff_hot; open at the crossing ss 0.55 V 70 C (signoff/pending `ss_hot_balance`) |
 | L5 | A load-code change kicks both pins | bench `codestep` (row codestep, MSB on and off, at every corner); `make codestep-osc` (with the motional arm) | met: 31.9 / 66.0 / 17.1 ms at tt / ss_cold / ff_hot (limit 100); with the motional arm (`make codestep-osc`, tt) the frequency is back within 0.5 ppm of its final value 7.5 ms after the MSB switches on (9153de4) |
-| L6 | The jitter estimate reads the wrong noise | jitter stretch row: benches/jitter.sp now sums the tank-filtered noise at XIN (motional arm present, 32768 +- 200 Hz) and the decision node's noise referred to XIN, over the slope at the settled amplitude | measured (stretch): 7,975 / 9,770 / 7,890 ps at tt / ss_cold / ff_hot, an estimate by the method of the bench header |
+| L6 | The jitter estimate reads the wrong noise | jitter stretch row: benches/jitter.sp now sums the tank-filtered noise at XIN (motional arm present, 32768 +- 200 Hz) and the decision node's noise referred to XIN, over the slope at the settled amplitude | measured (stretch): 7,975 / 9,770 / 7,890 ps at tt / ss_cold / ff_hot, an estimate by the method of the bench header, taking XIN at 158 mV (tt's settled amplitude) at every corner |
 | L7 | The locked idd row is read below the settled amplitude | rows idd and idd_settled | met: idd 0.848 uA (osc, start at 0.5 of the amplitude estimate), idd_settled 0.857 uA at tt |
 | X1 | Carry 191 to 192 ran 0.002 ppm fast at ff, 0.70 V, 0 C, VDDH 1.08 V: off plates' holder conductance | row load_monotonic_ff_cold (loadcode bench, carries simulated whole) | fixed: holders grow with the bit; carries there >= 0.28 ppm |
