@@ -258,12 +258,18 @@ def write_bank_case(folder, f, c_of_code, checks=tuple(zx_post.CHECK_CODES)):
         write_z(folder, code, f, pierce_z(f, c, c, 1.2e-12, 6.4e-6, 0.3e-6))
 
 
-def test_zx_post_loadcode_builds_the_codes(tmp_path):
+def linear_bank_figures(folder):
+    """zx_post loadcode on a linear bank (14 pF + 50 fF a code at each
+    node): the sweep's frequencies and the figures it prints."""
     f = np.linspace(32755.0, 32785.0, 7)
-    write_bank_case(str(tmp_path), f, lambda code: 14e-12 + code * 50e-15)
-    r = run_post("zx_post.py", tmp_path, "loadcode")
+    write_bank_case(str(folder), f, lambda code: 14e-12 + code * 50e-15)
+    r = run_post("zx_post.py", folder, "loadcode")
     assert r.returncode == 0, r.stderr
-    fig = figures(r.stdout)
+    return f, figures(r.stdout)
+
+
+def test_zx_post_loadcode_builds_the_codes(tmp_path):
+    f, fig = linear_bank_figures(tmp_path)
     # the built codes agree with direct sweeps (a linear bank composes exactly)
     assert fig["compose_err_max_ppm"] < 0.01
     # known answer: code 255 from the closed form at 14 pF + 255 x 50 fF
@@ -289,11 +295,7 @@ def test_zx_post_loadcode_builds_the_codes(tmp_path):
 
 def test_zx_post_loadcode_carry_steps(tmp_path):
     # A linear bank: each carry's step is one 50 fF step of the closed form.
-    f = np.linspace(32755.0, 32785.0, 7)
-    write_bank_case(str(tmp_path), f, lambda code: 14e-12 + code * 50e-15)
-    r = run_post("zx_post.py", tmp_path, "loadcode")
-    assert r.returncode == 0, r.stderr
-    fig = figures(r.stdout)
+    f, fig = linear_bank_figures(tmp_path)
 
     def closed(code):
         c = 14e-12 + code * 50e-15
