@@ -9,15 +9,12 @@ NST = 3
 # off-plate source units per bit (fingers of WHU/LHU): bits 6 and 7 carry
 # their wider switches' leakage
 NHU = {7: 4, 6: 2, 5: 1, 4: 1, 3: 1, 2: 1, 1: 1, 0: 1}
-# holder length per bit, in units of LHU: bits 0-3 at a third of a unit's
+# holder length per bit, in units of LHU: bits 0-3 at a quarter of a unit's
 # current, bit 4 at half. A carry into bit m trades the off plates' holder
 # conductance of bits 0..m-1 for bit m's, so the holders grow with the bit
-# (1/3, 1/3, 1/3, 1/3, 1/2, 1, 2, 4 units) and the lower bits' together stay
-# near bit m's at every carry (header: holders and monotonic codes). A
-# quarter of a unit on bits 0-3 did as well at the carries, but left the
-# whole circuit's operating point at VDD 0.3 V (the supply continuation's
-# start) to ngspice's transient fallback at tt too (design notes)
-LHB = {0: 3, 1: 3, 2: 3, 3: 3, 4: 2}
+# (1/4, 1/4, 1/4, 1/4, 1/2, 1, 2, 4 units) and the lower bits' together stay
+# near bit m's at every carry (header: holders and monotonic codes)
+LHB = {0: 4, 1: 4, 2: 4, 3: 4, 4: 2}
 # holder unit: 0.6u/4u PMOS (W/L of the first cut's 0.15u/1u at 16x the
 # area): a plate's holder conductance at PAD moves the frequency, and with
 # 0.15u/1u units their mismatch made one of 8 samples non-monotonic
@@ -70,11 +67,11 @@ L.append("""* sawxo_load_bank: switched cap_cmim load of one crystal pin.
 *   fA at ss_cold, ~2 pA at tt, ~6 pA at ff 0 C and ~60 pA at ff_hot with its plate high
 *   (operating points at code 0). Where MPH out-pulls the stack the plate
 *   sits just under VDD, where MPH leaves saturation; where the stack
-*   out-pulls MPH (bits 0-4 at ff_hot, whose holders are a third and a
-*   half unit) it sits 25-50 mV above VSS. Either way its DC conductance is
-*   about |I_MPH - I_leak|/Ut: 0.3-3 nS at the corners, dipping near the
-*   temperature where the two are equal (ff, 0.70 V: ~9 pS for bits 0-3
-*   near 42 C, ~12 pS for bit 4 near 55 C); no plate floats at fA level. The off
+*   out-pulls MPH (bits 0-4 at ff_hot, whose holders are a quarter and a
+*   half unit) it sits 17-50 mV above VSS. Either way its DC conductance is
+*   about |I_MPH - I_leak|/Ut: 0.25-3 nS at the corners, dipping near the
+*   temperature where the two are equal (ff, 0.70 V: 8.5 pS for bits 0-3 at
+*   34 C, 12.6 pS for bit 4 at 56 C); no plate floats at fA level. The off
 *   bit leaves its switched-node parasitic in series and its plate's
 *   conductance as loss at PAD: about G for the large bits, G (wC)^2 /
 *   (G^2 + (wC)^2) for the small. The inner nodes of the off stack are
@@ -88,18 +85,18 @@ L.append("""* sawxo_load_bank: switched cap_cmim load of one crystal pin.
 *   and a carry into bit m turns bits 0..m-1 off and bit m on, so the pin
 *   gains the lower bits' off-plate conductance and loses bit m's (less bit
 *   m's on-switch loss, (wC_m)^2 Ron). Each bit's holder therefore grows
-*   with the bit (1/3, 1/3, 1/3, 1/3, 1/2, 1, 2, 4 units for bits 0-7): at
+*   with the bit (1/4, 1/4, 1/4, 1/4, 1/2, 1, 2, 4 units for bits 0-7): at
 *   ff, 0.70 V, 0 C, VDDH 1.08 V, where the holders conduct most (the stacks
-*   leak little), the bits' off-minus-on conductance at a pin is 0.82, 0.86,
-*   0.87, 0.84, 1.26, 2.26, 3.69 and 7.41 nS (loadcode bench), so a carry
-*   adds at most 3.2 nS (into bits 6 and 7) beside its one-LSB step of
-*   capacitance; the carries' steps there are >= 0.24 ppm.
+*   leak little), the bits' off-minus-on conductance at a pin is 0.56, 0.59,
+*   0.59, 0.56, 1.26, 2.26, 3.69 and 7.41 nS (loadcode bench), so a carry
+*   adds at most 2.1 nS (into bits 6 and 7) beside its one-LSB step of
+*   capacitance; the carries' steps there are >= 0.28 ppm.
 * Amplitude window (L3): the off plate follows PAD; above VDD the holder
 *   conducts in reverse and clamps the positive peaks, so the plate's DC
 *   drops to about VDD - amplitude and its troughs reach VDD - 2 x amplitude:
 *   the switch junctions stay reverse-biased for amplitudes up to VDD/2
 *   (0.275 V at 0.55 V). A plate resting near VSS (bits 0-4 at ff_hot)
-*   swings about its 25-50 mV rest: at ff_hot's settled ~100 mV (code 128) its
+*   swings about its 17-50 mV rest: at ff_hot's settled ~100 mV (code 128) its
 *   troughs reach about 0.1 V below VSS, a forward bias far below the
 *   junction's conduction. A code change moves a high plate by ~VDD -
 *   amplitude and kicks the pin by that times C_bit/C_node (codestep bench,

@@ -88,39 +88,43 @@ signoff/sawxo.toml BENCH --corner C --samples 0` unless said otherwise).
   sweep at ss_cold (code 128, 0.65 V) converged to a false operating point
   (10.2 ppm, op_state_pushing 1; the same deck converged with these
   holders and the former switches, and with wider switches and half-unit
-  holders on bits 0-4); (5) attempt 4's holders with the switches as they
-  were (and, as a check, with 0.9 and 0.45 um switches on bits 7 and 6:
-  steps within 0.001 ppm): every row met in the clean-clone CI run of
-  b3682ed (carries >= 0.28 ppm at the crossing, smallest steps 0.205 /
-  0.184 / 0.192 ppm, >= 0.171 ppm at 16 crossings), but the whole
-  circuit's operating point at VDD 0.3 V, the supply continuation's start,
-  now took ngspice's transient fallback at tt as well in every
-  whole-circuit bench (before, at ss_cold only; the continuation's end and
-  the analyses' operating points converged directly either way). Fix: a
-  third of a unit (0.6u/12u) on bits 0-3, half (0.6u/8u) on bit 4, 1, 2 and
-  4 units on bits 5-7 as before, switches as before: each bit's holder
-  grows with the bit, so the lower bits' off conductance together stays
-  near bit m's at each carry, and the 0.3 V start converges directly at tt
-  again (at ss_cold it takes the fallback in every whole-circuit bench, osc
-  and jitter now among them; continuation decks run alone, old against new
-  netlist). At the crossing the off-minus-on conductance reads 0.82, 0.86,
-  0.87, 0.84, 1.26, 2.26, 3.69, 7.41 nS and a carry adds at most 3.2 nS:
-  carries >= 0.24 ppm, composed smallest step 0.220 ppm; the three
-  corners' smallest steps 0.207 / 0.186 / 0.207 ppm at tt / ss_cold /
-  ff_hot, >= 0.199 ppm over 10 mismatch samples at tt and 10 at ff_hot,
-  and >= 0.180 ppm at all 16 crossings (ff_hot with slow passives and ss
-  0.55 V 70 C the least); leftover <= 6.9 fF, leakage <= 4.8 nA; rneg
-  268.9 kOhm at ff_hot, pushing <= 2.83 ppm, poweron 37.9 ms and codestep
-  65.9 ms at ss_cold (signoff sim). At ff_hot the third- and half-unit
-  holders of bits 0-4 lose to their stacks' ~60 pA and those plates rest
-  25-50 mV above VSS; between, where a holder's current equals its stack's
-  leakage, the plate's conductance dips (ff, 0.70 V: ~9 pS for bits 0-3
-  near 42 C, ~12 pS for bit 4 near 55 C, by a 0.1 pA probe at the
-  operating point; the former half-unit bits 0 and 1 dipped to 12 pS near
-  55 C). The bank bench's IBIAS fixture (a copy of M0 with its body at VDD)
-  gives MPHR 1.20 / 0.92 / 1.53 nA at tt / ss_cold / ff_hot, the whole
-  circuit 0.44 / 0.29 / 0.71 nA, so the bank bench reads its holders
-  2.2-3.2 times stronger than they are (signoff/pending bank_bench_bias).
+  holders on bits 0-4). Fix: attempt 4's holders with the switches as they were (and, as
+  a check, with 0.9 and 0.45 um switches on bits 7 and 6: steps within
+  0.001 ppm): each bit's holder grows with the bit, so the lower bits' off
+  conductance together stays near bit m's at each carry. At the crossing the
+  off-minus-on conductance reads 0.56, 0.59, 0.59, 0.56, 1.26, 2.26, 3.69,
+  7.41 nS and a carry adds at most 2.1 nS: carries >= 0.28 ppm, composed
+  smallest step 0.235 ppm; the three corners' smallest steps 0.205 / 0.184
+  / 0.192 ppm at tt / ss_cold / ff_hot, >= 0.197 ppm over 10 mismatch
+  samples at tt, and >= 0.171 ppm at all 16 crossings (ff_hot with slow
+  passives the least); leftover <= 6.9 fF, leakage <= 4.8 nA; rneg 268.9
+  kOhm at ff_hot, pushing <= 2.82 ppm, poweron 38.0 ms and codestep 65.9 ms
+  at ss_cold. At ff_hot the quarter- and half-unit holders of bits 0-4
+  lose to their stacks' ~60 pA and those plates rest 17-50 mV above VSS;
+  between, where a holder's current equals its stack's leakage, the plate's
+  conductance dips (ff, 0.70 V: 8.5 pS for bits 0-3 near 34 C, 12.6 pS for
+  bit 4 near 56 C, by a 0.1 pA probe at the operating point; the former
+  half-unit bits 0 and 1 dipped to 12 pS near 55 C). The bank bench's IBIAS
+  fixture (a copy of M0 with its body at VDD) gives MPHR 1.20 / 0.92 /
+  1.53 nA at tt / ss_cold / ff_hot, the whole circuit 0.44 / 0.29 / 0.71
+  nA, so the bank bench reads its holders 2.2-3.2 times stronger than they
+  are (signoff/pending bank_bench_bias). The weaker holders cost one thing
+  beside the rows: the whole circuit's operating point at VDD 0.3 V, where
+  the supply continuation starts, now takes ngspice's transient fallback at
+  tt as well as at ss_cold in every whole-circuit bench (CI run of b3682ed;
+  the continuation's end and the analyses' operating points converge
+  directly, and every op_state row reads 0). A sixth attempt, a third of a
+  unit on bits 0-3 (commit 2b6645c), brought the tt start point back to a
+  direct convergence and kept the carries (>= 0.24 ppm at the crossing,
+  smallest steps 0.207 / 0.186 / 0.207 ppm, >= 0.180 ppm at 16 crossings),
+  but its clean-clone CI run failed: search_checks at ff_hot, where the
+  -2.3 ppm crystal ended at code 101 against the best 103 (the count at
+  code 102, +0.22 ppm, read 2,500,000, nominal, so bit 1 was dropped; one
+  count is 0.4 ppm, as coarse as a step there; signoff/pending
+  search_resolution), and the osc bench at tt ran past its 15 minutes
+  beside the other runs (it took 10.0 / 11.5 / 10.7 minutes for the third-
+  and quarter-unit holders and the former design, three runs at once).
+  Reverted to the quarter unit.
 
 ## Bias DAC (sawxo_bias_dac)
 
