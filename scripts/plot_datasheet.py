@@ -19,9 +19,7 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import xomeas as xm  # noqa: E402
 
-# ss_cold is left out while ngspice finds no operating point of the whole
-# circuit there (signoff/pending): its sweeps read a false state.
-CORNERS = ["tt", "ff_hot"]
+CORNERS = ["tt", "ss_cold", "ff_hot"]
 
 
 def read_codes(path):
@@ -53,7 +51,7 @@ def main(argv):
     a2.set_xlabel("load code")
     a2.set_ylabel("Rneg (kOhm)")
     a2.set_title("Negative resistance, bias code 8")
-    a1.text(0.02, 0.03, "small-signal gm; ss_cold not measured", transform=a1.transAxes, fontsize=6)
+    a1.text(0.02, 0.03, "small-signal gm", transform=a1.transAxes, fontsize=6)
     a1.legend(fontsize=7)
     fig.suptitle(src, fontsize=7)
     fig.tight_layout()

@@ -49,24 +49,24 @@ search's benches.
 
 ## Results
 
-From `.ci/run` (`signoff run signoff/sawxo.toml`) on a clean clone of commit d30547e with an empty HOME, 2026-12-25: verdict SIGNOFF PASS (every row met at tt, ss_cold and ff_hot and in the mismatch samples, the four planted faults caught; 23.7 minutes for the whole of CI; the lock check compares the copied limits only where the specification's folder lies beside the project, which that clone did not have). The OTA is simulated from its extracted layout, the other blocks from their schematics (the table's "on the schematic" is the sign-off's wording for a configuration of kind models); the search and model rows are the real-number model's, with parameters from block simulations at each corner. The drawn OTA's own configuration, `signoff run signoff/sawxo_ota.toml`, ends in SIGNOFF PASS (DRC clean, LVS matching). The table is the run's build/signoff/sawxo/spec/table.md as printed; signoff/pending lists the open findings that no row holds; docs/datasheet.md has the per-corner figures and plots.
+From `.ci/run` (`signoff run signoff/sawxo.toml`) on a clean clone of commit b3682ed with an empty HOME, 2026-12-26: verdict SIGNOFF PASS (every row met at tt, ss_cold and ff_hot, at the crossing ff, 0.70 V, 0 C, VDDH 1.08 V of the row on the carries, and in the mismatch samples; the four planted faults caught; 36.4 minutes for the whole of CI; the lock check compares the copied limits only where the specification's folder lies beside the project, which that clone did not have). The OTA is simulated from its extracted layout, the other blocks from their schematics (the table's "on the schematic" is the sign-off's wording for a configuration of kind models); the search and model rows are the real-number model's, with parameters from block simulations at each corner. The critical-gm rows read a state of the model, not the settled oscillation, and the period jitter row is an estimate that takes XIN at 158 mV (tt's settled amplitude) at every corner (docs/datasheet.md). The drawn OTA's own configuration, `signoff run signoff/sawxo_ota.toml`, ends in SIGNOFF PASS (DRC clean, LVS matching). The table is the run's build/signoff/sawxo/spec/table.md as printed; signoff/pending lists the open findings that no row holds; docs/datasheet.md has the per-corner figures and plots.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Negative resistance at the crystal pins (5 x 40 kOhm), nominal bias code, worst of the load codes that trim a -20 to +20 ppm crystal to 32768 Hz | at least 200 | 269.03 | kOhm | ff_hot | 269.03 | 336.3 | met on the schematic |
-| Negative resistance with device mismatch, nominal bias code, worst of the load codes that trim a -20 to +20 ppm crystal | at least 200 | 296.01 | kOhm | tt sample 3 | 296.01 | 404.16 | met on the schematic |
-| Supply current from VDD and VDDH together (reference included), oscillating, 0.60 V, 27 C | at most 1.5 | 0.84777 | uA | tt | 0.84777 | 0.84777 | met on the schematic |
-| Largest frequency step between neighbouring load codes | at most 2 | 1.3831 | ppm | tt | 1.1784 | 1.3831 | met on the schematic |
-| Smallest frequency step between neighbouring load codes, counted positive when a higher code lowers the frequency | at least 0 | 0.1457 | ppm | ss_cold | 0.1457 | 0.2225 | met on the schematic |
-| Monotonic load codes with capacitor and switch mismatch | at least 0 | 0.146 | ppm | tt sample 3 | 0.146 | 0.1685 | met on the schematic |
-| Frequency range from the lowest to the highest load code | at least 40 | 117.4 | ppm | ss_cold | 117.4 | 140.9 | met on the schematic |
-| Frequency shift across VDD 0.55 to 0.70 V | at most 5 | 2.8373 | ppm | tt | 2.5804 | 2.8373 | met on the schematic |
+| Negative resistance at the crystal pins (5 x 40 kOhm), nominal bias code, worst of the load codes that trim a -20 to +20 ppm crystal to 32768 Hz | at least 200 | 268.86 | kOhm | ff_hot | 268.86 | 336.47 | met on the schematic |
+| Negative resistance with device mismatch, nominal bias code, worst of the load codes that trim a -20 to +20 ppm crystal | at least 200 | 296.25 | kOhm | tt sample 3 | 296.25 | 404.3 | met on the schematic |
+| Supply current from VDD and VDDH together (reference included), oscillating, 0.60 V, 27 C | at most 1.5 | 0.84776 | uA | tt | 0.84776 | 0.84776 | met on the schematic |
+| Largest frequency step between neighbouring load codes | at most 2 | 1.3934 | ppm | ff_hot | 1.1526 | 1.3934 | met on the schematic |
+| Smallest frequency step between neighbouring load codes, counted positive when a higher code lowers the frequency | at least 0 | 0.1844 | ppm | ss_cold | 0.1844 | 0.2047 | met on the schematic |
+| Monotonic load codes with capacitor and switch mismatch | at least 0 | 0.1971 | ppm | tt sample 2 | 0.1971 | 0.2101 | met on the schematic |
+| Frequency range from the lowest to the highest load code | at least 40 | 117.15 | ppm | ss_cold | 117.15 | 141.05 | met on the schematic |
+| Frequency shift across VDD 0.55 to 0.70 V | at most 5 | 2.8238 | ppm | tt | 2.5938 | 2.8238 | met on the schematic |
 | Duty cycle at the 1.2 V output, squarer driven at the minimum oscillation amplitude | at least 45, at most 55 | 47.201 | % | ff_hot | 47.201 | 49.244 | met on the schematic |
 | Duty cycle with device mismatch | at least 45, at most 55 | 46.412 | % | tt sample 3 | 46.412 | 52.141 | met on the schematic |
-| Frequency error after the load-code search, crystals from -20 to +20 ppm (model with the logic) | at most 3 | 0.3162 | ppm | ff_hot | 0.2372 | 0.3162 | met on the schematic |
-| Real-number model against transistors, worst load code | at most 1 | 0.0026 | ppm | ff_hot | 0.0004 | 0.0026 | met on the schematic |
-| Period jitter, an estimate from .noise | no limit | 7974.8 | ps | tt | 7890.1 | 9769.8 | measured on the schematic (stretch) |
-| Whole circuit, 200 cycles from near the model's amplitude: envelope of the last 20 cycles over the first 20 | at least 1 | 1.0253 |  | ff_hot | 1.0253 | 1.0903 | met on the schematic |
+| Frequency error after the load-code search, crystals from -20 to +20 ppm (model with the logic) | at most 3 | 0.5911 | ppm | ss_cold | 0.3966 | 0.5911 | met on the schematic |
+| Real-number model against transistors, worst load code | at most 1 | 0.0018 | ppm | ff_hot | 0.0004 | 0.0018 | met on the schematic |
+| Period jitter, an estimate from .noise | no limit | 7988.1 | ps | tt | 7881.7 | 9776.7 | measured on the schematic (stretch) |
+| Whole circuit, 200 cycles from near the model's amplitude: envelope of the last 20 cycles over the first 20 | at least 1 | 1.0252 |  | ff_hot | 1.0252 | 1.0903 | met on the schematic |
 | Whole circuit: one 1.2 V output cycle per crystal cycle (100 output periods over 100 crystal periods) | at least 0.999, at most 1.001 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Whole circuit: one 1.2 V output cycle per crystal cycle, at every corner | at least 0.999, at most 1.001 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Cross-coupled pair: its negative conductance over its nodes' positive conductance, the square root of the loop gain broken at one gate (1 latches) | at most 0.8 | 0.58782 |  | ss_cold | 0.48234 | 0.58782 | met on the schematic |
@@ -85,28 +85,29 @@ From `.ci/run` (`signoff run signoff/sawxo.toml`) on a clean clone of commit d30
 | OTA current with its bias mirror, from VDD | at most 850 | 706.44 | nA | tt | 706.44 | 706.44 | met on the schematic |
 | Least saturation slack over the OTA's stacks (design review R8) | at least 30 | 32 | mV | ss_cold | 32 | 82.477 | met on the schematic |
 | Smallest IBIAS step over the 16 bias codes | at least 0 | 4.1203 | nA | ss_cold | 4.1203 | 4.4854 | met on the schematic |
-| Largest capacitance an off bit leaves, LSB/4 (design review R2) | at most 12 | 6.9592 | fF | ff_hot | 6.3114 | 6.9592 | met on the schematic |
-| Load bank leakage at code 0 and 255 | at most 10 | 5.1416 | nA | ff_hot | 2.8227 | 5.1416 | met on the schematic |
+| Largest capacitance an off bit leaves, LSB/4 (design review R2) | at most 12 | 6.9314 | fF | ff_hot | 6.3075 | 6.9314 | met on the schematic |
+| Load bank leakage at code 0 and 255 | at most 10 | 4.7945 | nA | ff_hot | 2.6352 | 4.7945 | met on the schematic |
 | Squarer current from VDD at the minimum amplitude | at most 150 | 66.324 | nA | tt | 66.324 | 66.324 | met on the schematic |
 | Level shifter's average current from VDDH (design review R6) | at most 75 | 50.662 | nA | ff_hot | 13.176 | 50.662 | met on the schematic |
-| XIN amplitude in the osc bench, above the squarer's design floor A_min | at least 50 | 78.406 | mV | ss_cold | 78.406 | 93.894 | met on the schematic |
-| Frequency at code 0 with the gm cut to its critical value (the settled oscillation): the bank must still reach a -20 ppm crystal (second review S1) | at least 20 | 25.708 | ppm | ss_cold | 25.708 | 50.446 | met on the schematic |
-| Frequency at code 255 with the gm cut to its critical value: the bank must still reach a +20 ppm crystal (second review S1) | at most -20 | -36.364 | ppm | ff_hot | -52.247 | -36.364 | met on the schematic |
-| Current from VDD and VDDH at the settled amplitude, code 128 (second review S3) | at most 1.5 | 0.85734 | uA | tt | 0.85734 | 0.85734 | met on the schematic |
+| XIN amplitude in the osc bench, above the squarer's design floor A_min | at least 50 | 78.411 | mV | ss_cold | 78.411 | 93.872 | met on the schematic |
+| Frequency at code 0 with the gm cut to its critical value (a state of the model, not the settled oscillation): the bank must still reach a -20 ppm crystal (second review S1) | at least 20 | 25.688 | ppm | ss_cold | 25.688 | 50.454 | met on the schematic |
+| Frequency at code 255 with the gm cut to its critical value (a state of the model, not the settled oscillation): the bank must still reach a +20 ppm crystal (second review S1) | at most -20 | -36.366 | ppm | ff_hot | -52.247 | -36.366 | met on the schematic |
+| Current from VDD and VDDH at the settled amplitude, code 128 (second review S3) | at most 1.5 | 0.85736 | uA | tt | 0.85736 | 0.85736 | met on the schematic |
 | The settled amplitude lies inside the bracketed range of start amplitudes (both a growing and a decaying trial seen) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Settled XIN amplitude, set by the limiter sawxo_alim, inside the blocks' windows (L3) | at least 100, at most 250 | 100.71 | mV | ff_hot | 100.71 | 200.9 | met on the schematic |
-| Settled XIN amplitude at VDD 0.55 and 0.70 V (L3) | at least 100, at most 250 | 157.74 | mV | tt vdd=0.7 | 157.74 | 157.78 | met on the schematic |
-| \|mean XIN - mean XOUT\| while oscillating at the settled amplitude: the RFB holds the DC balance (L2, L4) | at most 20 | 7.0523 | mV | ss_cold | 2.3902 | 7.0523 | met on the schematic |
-| CLK_OUT duty at the largest, settled amplitude (L3), beside the locked duty row at the minimum amplitude | at least 45, at most 55 | 47.795 | % | ff_hot | 47.795 | 49.578 | met on the schematic |
-| Supply-on to every probed node within 10 mV of its operating point, no initial conditions (L1) | at most 50 | 37.63 | ms | ss_cold | 1.5575 | 37.63 | met on the schematic |
-| MSB switched on and off: time until XIN and XOUT are back within 5 mV (L5) | at most 100 | 66.02 | ms | ss_cold | 17.113 | 66.02 | met on the schematic |
-| Negative resistance with mismatch at ff_hot (L4) | at least 200 | 238.92 | kOhm | ff_hot sample 3 | 238.92 | 311.23 | met on the schematic |
-| \|XIN - XOUT\| at the operating point with mismatch at ff_hot: the input's DC balance (L4) | at most 20 | 1.0184 | mV | ff_hot sample 6 | 0.019628 | 1.0184 | met on the schematic |
-| \|XIN - XOUT\| at the osc bench's operating point: a false convergence of the operating point shows as tens to hundreds of mV | at most 50 | 0.84571 | mV | ss_cold | 0.35615 | 0.84571 | met on the schematic |
-| Worst \|XIN - XOUT\| over the oscsettle bench's six operating points | at most 50 | 0.85672 | mV | ss_cold | 0.35549 | 0.85672 | met on the schematic |
+| Settled XIN amplitude at load code 128, set by the limiter sawxo_alim, inside the blocks' windows (L3); at ff_hot the low load codes settle below 100 mV | at least 100, at most 250 | 100.69 | mV | ff_hot | 100.69 | 200.91 | met on the schematic |
+| Settled XIN amplitude at load code 128 at VDD 0.55 and 0.70 V (L3) | at least 100, at most 250 | 157.75 | mV | tt vdd=0.7 | 157.75 | 157.81 | met on the schematic |
+| \|mean XIN - mean XOUT\| while oscillating at the settled amplitude: the RFB holds the DC balance (L2, L4) | at most 20 | 7.0598 | mV | ss_cold | 2.3766 | 7.0598 | met on the schematic |
+| CLK_OUT duty at the largest, settled amplitude (L3), beside the locked duty row at the minimum amplitude | at least 45, at most 55 | 47.794 | % | ff_hot | 47.794 | 49.578 | met on the schematic |
+| Supply-on to every probed node within 10 mV of its operating point, no initial conditions (L1) | at most 50 | 38 | ms | ss_cold | 0.73954 | 38 | met on the schematic |
+| MSB switched on and off: time until XIN and XOUT are back within 5 mV (L5) | at most 100 | 65.87 | ms | ss_cold | 16.952 | 65.87 | met on the schematic |
+| Negative resistance with mismatch at ff_hot (L4) | at least 200 | 238.97 | kOhm | ff_hot sample 3 | 238.97 | 311.15 | met on the schematic |
+| \|XIN - XOUT\| at the operating point with mismatch at ff_hot: the input's DC balance (L4) | at most 20 | 1.0184 | mV | ff_hot sample 6 | 0.019543 | 1.0184 | met on the schematic |
+| \|XIN - XOUT\| at the osc bench's operating point: a false convergence of the operating point shows as tens to hundreds of mV | at most 50 | 0.85774 | mV | ss_cold | 0.35615 | 0.85774 | met on the schematic |
+| Worst \|XIN - XOUT\| over the oscsettle bench's six operating points | at most 50 | 0.85338 | mV | ss_cold | 0.35609 | 0.85338 | met on the schematic |
 | Load-code sweeps whose operating point reads as loss (a false convergence of the operating point; no retries) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Pushing sweeps whose operating point reads as loss (no retries) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Largest difference between the codes built from the one-bit Z matrices and the whole circuit swept directly at 13 codes (loadcode bench) | at most 0.05 | 0.0027 | ppm | ff_hot | 0.0002 | 0.0027 | met on the schematic |
+| Largest difference between the codes built from the one-bit Z matrices and the whole circuit swept directly at 23 codes (loadcode bench) | at most 0.05 | 0.0019 | ppm | ff_hot | 0.0002 | 0.0019 | met on the schematic |
+| Smallest frequency step at the carries into bits 5-7 (31/32 to 223/224), each code simulated whole at its own operating point, at ff, 0.70 V, 0 C, VDDH 1.08 V: where the off plates' holders conduct most | at least 0 | 0.2819 | ppm | ff_hot temp=0 vddh=1.08 | 0.2819 | 0.2819 | met on the schematic |
 | PPF loop gain alpha not below the architecture's 0.5-0.6 window (with margin): a collapsed alpha means a lost cross-coupled pair or a false operating point | at least 0.45 | 0.48234 |  | ff_hot | 0.48234 | 0.58782 | met on the schematic |
 | Rneg search sweeps whose operating point reads as loss (no retries) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Rneg search sweeps with mismatch whose operating point reads as loss (no retries) | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |

@@ -5,9 +5,9 @@
 **Status.** Every block on transistors; the OTA (with its bias mirror and
 output cascodes) is drawn and every transistor figure below comes from
 simulations of its extracted netlist together with the other blocks'
-schematics, from `signoff run signoff/sawxo.toml` in the clean-clone CI runs
-of commits 4610e22 and d30547e on 2026-12-25 (the same figures in both;
-d30547e: SIGNOFF PASS, the README's table), unless a line says otherwise.
+schematics, from `signoff run signoff/sawxo.toml` in the clean-clone CI run
+of commit b3682ed on 2026-12-26 (SIGNOFF PASS, the README's table), unless
+a line says otherwise.
 Figures of the search and of the real-number model say so. Open findings
 that no row holds are in signoff/pending (section Not met).
 
@@ -37,18 +37,18 @@ ff_hot as in the specification's locked limits.
 
 | Parameter | tt | ss_cold | ff_hot | Limit | Bench |
 |---|---|---|---|---|---|
-| Negative resistance at the worst trimming code (bias code 8) | 336.3 kOhm | 327.7 kOhm | 269.0 kOhm | >= 200 kOhm | rneg |
+| Negative resistance at the worst trimming code (bias code 8) | 336.5 kOhm | 327.8 kOhm | 268.9 kOhm | >= 200 kOhm | rneg |
 | Supply current, osc bench (start at 0.5 of the amplitude estimate) | 0.848 uA | - | - | <= 1.5 uA at tt | osc |
 | Supply current at the settled amplitude | 0.857 uA | - | - | <= 1.5 uA at tt | oscsettle |
 | XIN amplitude, settled (half peak-to-peak), load code 128 (at ff_hot the low load codes settle below 100 mV) | 157.8 mV | 200.9 mV | 100.7 mV | 100-250 mV | oscsettle |
 | CLK_OUT duty at the settled amplitude | 49.6 % | 48.6 % | 47.8 % | 45-55 % | oscsettle |
-| Supply-on to every probed node within 10 mV of its operating point | 13.2 ms | 37.6 ms | 1.6 ms | <= 50 ms | poweron |
-| MSB on and off: pins back within 5 mV (no motional arm) | 31.9 ms | 66.0 ms | 17.1 ms | <= 100 ms | codestep |
-| Largest load-code step | 1.38 ppm | 1.18 ppm | 1.35 ppm | <= 2 ppm | loadcode |
-| Smallest load-code step (nominal; 8 mismatch samples at tt: >= 0.146) | 0.148 ppm | 0.146 ppm | 0.223 ppm | >= 0 | loadcode |
-| Load range, code 0 to 255 (small-signal gm) | 135.0 ppm | 117.4 ppm | 140.9 ppm | >= 40 ppm | loadcode |
-| Code 0 / code 255 with the gm cut to its critical value (a state of the model, not the settled oscillation) | +37.0 / -45.1 ppm | +25.7 / -52.2 ppm | +50.4 / -36.4 ppm | >= +20 / <= -20 ppm | loadcode |
-| Frequency shift, VDD 0.55-0.70 V (worst of codes 0, 128, 255) | 2.84 ppm | 2.75 ppm | 2.58 ppm | <= 5 ppm | pushing |
+| Supply-on to every probed node within 10 mV of its operating point | 13.6 ms | 38.0 ms | 0.7 ms | <= 50 ms | poweron |
+| MSB on and off: pins back within 5 mV (no motional arm) | 31.7 ms | 65.9 ms | 17.0 ms | <= 100 ms | codestep |
+| Largest load-code step | 1.34 ppm | 1.15 ppm | 1.39 ppm | <= 2 ppm | loadcode |
+| Smallest load-code step (nominal; 8 mismatch samples at tt: >= 0.197; the carries into bits 5-7 at ff, 0.70 V, 0 C, VDDH 1.08 V, each code simulated whole: >= 0.282) | 0.205 ppm | 0.184 ppm | 0.192 ppm | >= 0 | loadcode |
+| Load range, code 0 to 255 (small-signal gm) | 134.6 ppm | 117.1 ppm | 141.1 ppm | >= 40 ppm | loadcode |
+| Code 0 / code 255 with the gm cut to its critical value (a state of the model, not the settled oscillation) | +36.9 / -45.1 ppm | +25.7 / -52.2 ppm | +50.5 / -36.4 ppm | >= +20 / <= -20 ppm | loadcode |
+| Frequency shift, VDD 0.55-0.70 V (worst of codes 0, 128, 255) | 2.82 ppm | 2.74 ppm | 2.59 ppm | <= 5 ppm | pushing |
 | Duty cycle at CLK_OUT, squarer at the minimum amplitude (10 mismatch samples at tt: 46.4-52.1 %) | 49.2 % | 48.0 % | 47.2 % | 45-55 % | duty |
 | Squarer start-up from supply-on | 23 cycles | 39 cycles | 9 cycles | <= 100 | sqstart |
 | Squarer load on XIN at 32.768 kHz, largest over VDD / its span over VDD | 98.8 / 8.2 fF | 88.7 / 12.2 fF | 112.4 / 1.4 fF | <= 300 / <= 20 fF | sqload |
@@ -57,10 +57,10 @@ ff_hot as in the specification's locked limits.
 | PPF alpha (10 mismatch samples at tt: 0.554-0.616) | 0.587 | 0.588 | 0.482 | 0.45-0.8 | ppf |
 | Phase margin of the DC bias loop | 89.7 deg | 89.9 deg | 88.4 deg | >= 45 deg | biasloop |
 | Level shifter average current from VDDH | 24.7 nA | 13.2 nA | 50.7 nA | <= 75 nA | duty |
-| Load bank: largest off-bit leftover / leakage | 6.6 fF / 3.8 nA | 6.3 fF / 2.8 nA | 7.0 fF / 5.1 nA | <= 12 fF / <= 10 nA | bank |
-| Frequency error after the load-code search (model with the logic, nine crystals from -20 to +20 ppm) | 0.24 ppm | 0.27 ppm | 0.32 ppm | <= 3 ppm | search |
-| Real-number model against the transistors, worst of codes 0, 255 and each bit | 0.0010 ppm | 0.0004 ppm | 0.0026 ppm | <= 1 ppm | model |
-| Period jitter, an estimate from .noise (stretch), taking XIN at 158 mV (tt's settled amplitude) at every corner | 7,975 ps | 9,770 ps | 7,890 ps | - | jitter |
+| Load bank: largest off-bit leftover / leakage (bank bench: its holders 2.2-3.2 times stronger than the circuit's, signoff/pending `bank_bench_bias`) | 6.6 fF / 3.5 nA | 6.3 fF / 2.6 nA | 6.9 fF / 4.8 nA | <= 12 fF / <= 10 nA | bank |
+| Frequency error after the load-code search (model with the logic, nine crystals from -20 to +20 ppm) | 0.54 ppm | 0.59 ppm | 0.40 ppm | <= 3 ppm | search |
+| Real-number model against the transistors, worst of codes 0, 255 and each bit | 0.0011 ppm | 0.0004 ppm | 0.0018 ppm | <= 1 ppm | model |
+| Period jitter, an estimate from .noise (stretch), taking XIN at 158 mV (tt's settled amplitude) at every corner | 7,988 ps | 9,777 ps | 7,882 ps | - | jitter |
 
 The supply current, amplitude and duty figures are the schematic's (OTA
 extracted); the search and model rows are the model's, with parameters
@@ -78,9 +78,9 @@ own rules (LU.b, wide-metal spacing) find no marker on it.
 
 The load code's frequency is the zero of Im(Z_motional + Z) of the whole
 sustaining circuit, with the OTA's small-signal gm. The critical-gm
-figures (the gm cut until the circuit just sustains the crystal: 6-17 % of
-the small-signal gm at tt, model bench; at tt code 0 reads +37.0 ppm there
-against +94.1 ppm small-signal, code 255 -45.1 against -40.9 ppm) are a
+figures (the gm cut until the circuit just sustains the crystal: 5-17 % of
+the small-signal gm at tt, model bench; at tt code 0 reads +36.9 ppm there
+against +93.7 ppm small-signal, code 255 -45.1 against -40.9 ppm) are a
 state of the model, not the settled oscillation: at tt and ff_hot the
 limiter, not a fall of the OTA's Gm, bounds the amplitude, and the settled
 frequency lies above the small-signal one at ff_hot and at tt's middle and
@@ -116,7 +116,7 @@ code 0 at the settled amplitude, the MSB switches on at 150 cycles, and the
 frequency (20-period windows) stays within 0.5 ppm of its final value from
 7.5 ms after the step (22.3 to -63.9 ppm, the fixed step's common phase
 error included). The codestep row (no motional arm) reads the pins' DC
-back within 5 mV in 31.9 / 66.0 / 17.1 ms; the search waits 125 ms after
+back within 5 mV in 31.7 / 65.9 / 17.0 ms; the search waits 125 ms after
 each code change.
 
 With no swing at XIN (before the crystal starts) the squarer rests: its
@@ -142,7 +142,7 @@ clk_ref:
    (2.0 s) for the amplitude to settle.
 3. For each bit from 7 down to 0: set it (bit 7 is already set), wait
    4,096 crystal cycles (125 ms: the codestep row bounds the recovery after
-   the MSB switches at 100 ms, 66.0 ms worst at ss_cold), then count clk_ref
+   the MSB switches at 100 ms, 65.9 ms worst at ss_cold), then count clk_ref
    cycles over 8,192 crystal cycles (0.25 s; nominal 2,500,000 at
    32,768.000 Hz, 0.4 ppm a count); keep the bit if the count is below
    nominal (the crystal runs fast: more load).
@@ -172,14 +172,16 @@ that run's own block simulations, for nine crystals from -20 to +20 ppm
 with the model in its envelope mode (the crystal starts small at the
 small-signal gm's frequency and settles to the critical Gm's, the
 model's settled state); the worst
-error after the search is 0.24 / 0.27 / 0.32 ppm at tt / ss_cold / ff_hot
-(limit 3 ppm; CI run of 4610e22, model parameters from the schematic with
-the OTA extracted), and every code is the best or next to it. The logic's own bench
+error after the search is 0.54 / 0.59 / 0.40 ppm at tt / ss_cold / ff_hot
+(limit 3 ppm; CI run of b3682ed, model parameters from the schematic with
+the OTA extracted), and every code is the best or next to it (at ss_cold
+the 0 ppm crystal ends at code 51, the best 52, 0.59 ppm off: a count is
+0.4 ppm). The logic's own bench
 (`make logic`, sign-off bench `logic`) runs the same search with the tt
 parameters from a test case file, plus crystals at -60 and +60 ppm (they
 end at codes 0 and 255) and a dead CLK_OUT (ends at 128), and the reset
 test in Icarus (no output unknown after reset). Through the stock OpenROAD
-flow on ihp-sg13g2 (bench `flow` in the CI run of 4610e22, the same
+flow on ihp-sg13g2 (bench `flow` in the CI run of b3682ed, the same
 figures as its first run at commit 3308a79; the routed layout with the
 flow's own extraction): 105 flip-flops, 14,909 um2 of
 cells in a 57,080 um2 die; no routing DRC or antenna violation; worst slack
@@ -203,15 +205,15 @@ code-0 admittance plus each bit's on and off admittance, all simulated at
 the corner by the model bench (scripts/model_bench.py). It gives the
 frequency at the small-signal gm, at the critical Gm, or along an assumed
 amplitude envelope from start-up. Against the whole circuit's
-zero-reactance frequency (bench `model` in the CI run of 4610e22; the
+zero-reactance frequency (bench `model` in the CI run of b3682ed; the
 model's figures with parameters from that run's block simulations):
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Worst model error, codes 0, 255 and each bit, small-signal gm | 0.0010 ppm | 0.0004 ppm | 0.0026 ppm | <= 1 ppm |
-| Code 0, small-signal gm, transistors / model | +94.097 / +94.098 ppm | +68.315 / +68.316 ppm | +109.883 / +109.884 ppm | - |
-| Code 255, small-signal gm, transistors / model | -40.937 / -40.937 ppm | -49.082 / -49.082 ppm | -31.019 / -31.017 ppm | - |
-| Settled XIN amplitude, the envelope's estimate (limiter only; oscsettle reads 157.8 / 200.9 / 100.7 mV) | 133 mV | 168 mV | 100 mV | - |
+| Worst model error, codes 0, 255 and each bit, small-signal gm | 0.0011 ppm | 0.0004 ppm | 0.0018 ppm | <= 1 ppm |
+| Code 0, small-signal gm, transistors / model | +93.701 / +93.702 ppm | +68.065 / +68.065 ppm | +110.033 / +110.034 ppm | - |
+| Code 255, small-signal gm, transistors / model | -40.937 / -40.937 ppm | -49.082 / -49.082 ppm | -31.019 / -31.020 ppm | - |
+| Settled XIN amplitude, the envelope's estimate (limiter only; oscsettle reads 157.8 / 200.9 / 100.7 mV at code 128) | 133 mV | 168 mV | 100 mV | - |
 
 ## Not met
 
@@ -229,9 +231,14 @@ From signoff/pending at this commit (each row with its reason there):
   refuses the setting (`drc_own_rules`, tool).
 - Notes: the squarer's fifth port against the architecture's block table
   (`squarer_ports`); the operating points' transient fallback at the
-  supply continuation's 0.3 V start at ss_cold (`op_fallback_start`); tool
+  supply continuation's 0.3 V start at tt and ss_cold (`op_fallback_start`);
+  the search's count, 0.4 ppm, as coarse as the middle codes' steps, so
+  the best-or-next check holds by the counts' rounding
+  (`search_resolution`); tool
   traps met (`known_traps_found`); the crystal's values typed twice in the
-  scripts (`xomeas_crystal`).
+  scripts (`xomeas_crystal`); the bank bench's IBIAS fixture gives its
+  holders 2.2-3.2 times the circuit's current, so the bank rows read them
+  stronger than they are (`bank_bench_bias`).
 
-Every locked row and every own row is met in the CI runs of 4610e22 and d30547e.
+Every locked row and every own row is met in the CI run of b3682ed.
 
