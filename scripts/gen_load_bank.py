@@ -3,6 +3,7 @@ and holders of the load bank, from the sizes below. Run from the project's
 root: python3 scripts/gen_load_bank.py [OUT]."""
 import math
 import sys
+from fractions import Fraction
 # switch and holder sizes per bit
 WSW = {7: 0.6, 6: 0.3, 5: 0.15, 4: 0.15, 3: 0.15, 2: 0.15, 1: 0.15, 0: 0.15}
 NST = 3
@@ -153,8 +154,9 @@ for k in range(8):
         L.append(mos(f"XMNS{k}{tag}", f"B{k}_{j}", "VNS", "VSS", "VSS", "sg13_hv_nmos", 1, 1))
     nu = NHU[k]
     lh = LHB.get(k, 1)
-    share = f"{nu / lh:g}" if lh == 1 else f"1/{lh}"
-    hold = ("holds the plate just under VDD at every corner" if nu * 0.15 / lh >= w
+    share = Fraction(nu, lh)
+    # a unit holds the narrowest switch's stack (WSW's least) at ff_hot
+    hold = ("holds the plate just under VDD at every corner" if share * min(WSW.values()) >= w
             else f"holds the plate just under VDD at ss_cold, tt and ff 0 C; at ff_hot the {w:g} um stack"
                  " out-pulls it and the plate rests near VSS")
     L.append(f"* MPH{k}: off-plate source, {nu} x {WHU:g}u/{LHU * lh:g}u PMOS finger(s), gate VBH: {share} unit(s) of the"

@@ -75,10 +75,8 @@ CHECK_CODES = sorted({85, 127, 170, 254} | {c for pair in CARRIES for c in pair}
 
 def carry_steps(direct):
     """Each carry's step from the floating sweeps at both its codes,
-    positive where the upper code lowers the frequency: {upper code: ppm}."""
-    missing = [c for pair in CARRIES for c in pair if (c, None) not in direct]
-    if missing:
-        raise xm.MeasError(f"loadcode: no floating sweep at carry codes {missing}")
+    positive where the upper code lowers the frequency: {upper code: ppm}.
+    loadcode() has checked that every code of CHECK_CODES was swept."""
     return {hi: direct[(lo, None)][1] - direct[(hi, None)][1] for lo, hi in CARRIES}
 
 
